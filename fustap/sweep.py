@@ -1,0 +1,521 @@
+"""Sweep of the tapered cascade over N, h, gm/Id, Vdrop, feedback loop gain and reference law."""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from fustap import devices
+
+# grid
+STAGE_COUNTS = (4, 5, 6, 7)
+TAPERS = np.round(np.arange(1.2, 2.5001, 0.1), 2)
+GM_OVER_ID = np.arange(8.0, 14.001, 0.5)
+VDROPS = np.round(np.arange(0.20, 0.3201, 0.01), 3)
+LOOP_GAINS = np.array([0.0, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8])
+LAWS = {"ptat_rsil": True, "fixed_rsil": False}
+
+# circuit around the cascade
+VDD_LOW = 1.08
+INPUT_COMMON_MODE_LOW = VDD_LOW - 0.30
+SOURCE_RESISTANCE = 50.0
+INPUT_WIRE = 10e-15
+STAGE_WIRE = 5e-15
+NEUTRALISATION_RATIO = 0.8
+OFFSET_GM_TAIL = 0.2e-3
+OFFSET_GM_DRAIN = 15e-15
+CML_INPUT_WIDTH_UM = 24.0
+CML_GAIN = 1.5
+SENSE_FILTER = 8e-15
+
+# targets
+CIN_TARGET = 85e-15
+TARGETS = {
+    "bandwidth_ss_hot": ("min", 2.0e9),
+    "gain_ss_cold_rlow": ("min", 32.0),
+    "gain_ss_hot": ("min", 32.0),
+    "noise_ss_hot": ("max", 3.6e-9),
+    "gm1_ss_hot": ("min", 6e-3),
+    "headroom_ss_cold_rlow": ("min", 0.12),
+    "peaking": ("max", 0.5),
+    "current_tt": ("max", 7.5e-3),
+}
+NOISE_FREQUENCY = 1e9
+FREQUENCIES = np.geomspace(1e7, 4e10, 241)
+
+
+# chain of sections
+
+def shrinkage(stage_count):
+    """Bandwidth of N equal first-order stages over the bandwidth of one."""
+    return math.sqrt(2.0 ** (1.0 / stage_count) - 1.0)
+
+
+def first_order(omega, tau):
+    return 1.0 / (1.0 + (omega * tau) ** 2)
+
+
+def feedback_pair(omega, tau_a, tau_b, loop_gain):
+    real = 1.0 + loop_gain - omega ** 2 * tau_a * tau_b
+    imaginary = omega * (tau_a + tau_b)
+    return (1.0 + loop_gain) ** 2 / (real ** 2 + imaginary ** 2)
+
+
+class Chain:
+    """Sections normalised to unity at DC: ("single", tau) or ("pair", tau_a, tau_b, T)."""
+
+    def __init__(self, sections):
+        self.sections = sections
+
+    def magnitude2(self, frequency):
+        omega = 2.0 * np.pi * frequency
+        result = 1.0
+        for kind, *values in self.sections:
+            section = first_order if kind == "single" else feedback_pair
+            result = result * section(omega, *values)
+        return result
+
+    def scan(self):
+        columns = Chain([(kind, *[np.asarray(value)[..., None] for value in values])
+                         for kind, *values in self.sections])
+        return columns.magnitude2(FREQUENCIES)
+
+    def bandwidth(self, iterations=40):
+        below = self.scan() < 0.5
+        index = np.where(below.any(axis=-1), below.argmax(axis=-1), len(FREQUENCIES) - 1)
+        high = np.log(FREQUENCIES[index])
+        low = np.log(FREQUENCIES[np.maximum(index - 1, 0)])
+        for _ in range(iterations):
+            middle = 0.5 * (low + high)
+            falling = self.magnitude2(np.exp(middle)) < 0.5
+            high = np.where(falling, middle, high)
+            low = np.where(falling, low, middle)
+        return np.exp(0.5 * (low + high))
+
+    def peaking_db(self):
+        return 10.0 * np.log10(np.maximum(self.scan().max(axis=-1), 1.0))
+
+
+# stage equations
+
+def reference_ratio(data, corner, ptat):
+    """Tail current at a corner over its tt value for PTAT or fixed voltage over rsil."""
+    temperature = devices.temperature_k(data, corner) / devices.temperature_k(data, "tt")
+    return np.where(ptat, temperature, 1.0) / devices.rsil(data, corner)["factor"]
+
+
+def intrinsic_gain(gm, gds, density, vdrop):
+    return gm / (density / vdrop + gds)
+
+
+def feedback_share(loop_gain, gain):
+    """Fraction of a load current taken by the Gf pair for loop gain T = gf*R_a*A_b."""
+    return loop_gain / gain ** 2
+
+
+def stage_gain(gm, conductance):
+    return gm / conductance
+
+
+def stage_input_capacitance(cgg, cgd, gain):
+    # Cgs + Cgb + Cgd*(1 + A), with Cgs + Cgb = Cgg - Cgd
+    return cgg + gain * cgd
+
+
+def input_capacitance(cgg, cgd, gain, neutralisation, wire=INPUT_WIRE):
+    return (cgg - cgd) + cgd * (1.0 + gain) + neutralisation * (1.0 - gain) + wire
+
+
+def output_miller(cgd, gain):
+    return cgd / gain
+
+
+def neutralisation_load(neutralisation, gain):
+    return neutralisation * (1.0 - 1.0 / gain)
+
+
+def load_resistance(vdrop, tail, extra):
+    return 2.0 * vdrop / (tail + extra)
+
+
+def body_capacitance(data, corner, resistance_tt):
+    rsil = devices.rsil(data, corner)
+    return rsil["body_f"] / devices.rsil(data, "tt")["r_ohm"] * resistance_tt
+
+
+def thermal_noise(temperature, resistance):
+    return 4.0 * devices.BOLTZMANN * temperature / resistance
+
+
+def headroom(vdrop, vgs):
+    stage_1 = INPUT_COMMON_MODE_LOW - vgs
+    others = VDD_LOW - vdrop - vgs
+    return np.minimum(stage_1, others)
+
+
+def feedback_pairs(stage_count):
+    return [(a, a + 1) for a in range(2, stage_count, 2)]
+
+
+# sizing at tt
+
+def first_stage_width(data, density, vdrop, ptat, low=0.5, high=2000.0):
+    """Largest W1 (um) whose input capacitance at ff_cold stays within the target."""
+    k = reference_ratio(data, "ff_cold", ptat)
+    ff = devices.nmos_at_density(data, "ff_cold", density * k)
+    cgd_tt = devices.nmos_at_density(data, "tt", density)["cgd"]
+    resistance_factor = devices.rsil(data, "ff_cold")["factor"]
+    cmim = devices.cmim_factor(data, "ff_cold")
+
+    def capacitance(width):
+        resistance = load_resistance(vdrop, 2.0 * density * width, OFFSET_GM_TAIL) * resistance_factor
+        gain = stage_gain(ff["gm"] * width, 1.0 / resistance + ff["gds"] * width)
+        neutralisation = NEUTRALISATION_RATIO * cgd_tt * width * cmim
+        return input_capacitance(ff["cgg"] * width, ff["cgd"] * width, gain, neutralisation)
+
+    low = np.full(np.shape(density), np.log(low))
+    high = np.full(np.shape(density), np.log(high))
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        fits = capacitance(np.exp(middle)) <= CIN_TARGET
+        low = np.where(fits, middle, low)
+        high = np.where(fits, high, middle)
+    return np.exp(low)
+
+
+def size(data, stage_count, taper, gm_over_id, vdrop, loop_gain, ptat):
+    density = devices.density_at_gm_over_id(data, "tt", gm_over_id)
+    tt = devices.nmos_at_density(data, "tt", density)
+    share = feedback_share(loop_gain, intrinsic_gain(tt["gm"], tt["gds"], density, vdrop))
+    width_1 = first_stage_width(data, density, vdrop, ptat)
+
+    width = [width_1 / taper ** index for index in range(stage_count)]
+    tail = [2.0 * density * value for value in width]
+    feedback_tail = [np.zeros_like(width_1) for _ in range(stage_count)]
+    for a, _ in feedback_pairs(stage_count):
+        feedback_tail[a - 1] = tail[a - 1] * share / (1.0 - share)
+    extra = [np.full_like(width_1, OFFSET_GM_TAIL)] + feedback_tail[1:]
+    resistance = [load_resistance(vdrop, tail[i], extra[i]) for i in range(stage_count)]
+    neutralisation = NEUTRALISATION_RATIO * tt["cgd"] * width_1
+
+    return {
+        "density": density, "share": share, "width": width, "tail": tail,
+        "feedback_tail": feedback_tail,
+        "feedback_width": [current / (2.0 * density) for current in feedback_tail],
+        "resistance": resistance, "neutralisation": neutralisation,
+        "current": sum(tail) + sum(feedback_tail),
+        "valid": share < 1.0,
+    }
+
+
+# one corner
+
+def analyse(data, corner, design, stage_count, vdrop, ptat):
+    k = reference_ratio(data, corner, ptat)
+    device = devices.nmos_at_density(data, corner, design["density"] * k)
+    resistance_factor = devices.rsil(data, corner)["factor"]
+    temperature = devices.temperature_k(data, corner)
+    width = design["width"]
+    feedback_width = design["feedback_width"]
+    resistance = [value * resistance_factor for value in design["resistance"]]
+    stages = range(stage_count)
+    pairs = feedback_pairs(stage_count)
+
+    # gains
+    gm = [device["gm"] * width[i] for i in stages]
+    conductance = [1.0 / resistance[i] + device["gds"] * (width[i] + feedback_width[i])
+                   for i in stages]
+    gain = [stage_gain(gm[i], conductance[i]) for i in stages]
+    loop_gain = {a: device["gm"] * feedback_width[a - 1] / conductance[a - 1] * gain[b - 1]
+                 for a, b in pairs}
+    dc_gain = np.prod(gain, axis=0) / np.prod([1.0 + loop_gain[a] for a, _ in pairs], axis=0)
+
+    # node capacitance per side
+    neutralisation = design["neutralisation"] * devices.cmim_factor(data, corner)
+    capacitance = []
+    for i in stages:
+        node = (device["cdd"] * (width[i] + feedback_width[i])
+                + output_miller(device["cgd"] * width[i], gain[i])
+                + STAGE_WIRE + body_capacitance(data, corner, design["resistance"][i]))
+        if i + 1 < stage_count:
+            node = node + stage_input_capacitance(device["cgg"] * width[i + 1],
+                                                  device["cgd"] * width[i + 1], gain[i + 1])
+        else:
+            # the CML input pair is taken at the cascade density
+            node = node + SENSE_FILTER + stage_input_capacitance(
+                device["cgg"] * CML_INPUT_WIDTH_UM, device["cgd"] * CML_INPUT_WIDTH_UM, CML_GAIN)
+        if i == 0:
+            node = node + neutralisation_load(neutralisation, gain[0]) + OFFSET_GM_DRAIN
+        if (i, i + 1) in pairs:
+            node = node + device["cgg"] * feedback_width[i - 1]
+        capacitance.append(node)
+    tau = [capacitance[i] / conductance[i] for i in stages]
+
+    # chain from the source to the CML input
+    cin = input_capacitance(device["cgg"] * width[0], device["cgd"] * width[0], gain[0],
+                            neutralisation)
+    sections = [("single", SOURCE_RESISTANCE * cin), ("single", tau[0])]
+    for a, b in pairs:
+        sections.append(("pair", tau[a - 1], tau[b - 1], loop_gain[a]))
+    if stage_count % 2 == 0:
+        sections.append(("single", tau[-1]))
+    chain = Chain(sections)
+
+    # differential input noise
+    sid = device["sid"]
+    # the offset Gm devices are taken undegenerated at the cascade density, an upper bound
+    offset_gm_noise = sid / device["id"] * OFFSET_GM_TAIL * k / 2.0
+    first = sid * width[0] + thermal_noise(temperature, resistance[0]) + offset_gm_noise
+    second = sid * (width[1] + feedback_width[1]) + thermal_noise(temperature, resistance[1])
+    first_gain = gain[0] ** 2 * first_order(2.0 * np.pi * NOISE_FREQUENCY, tau[0])
+    noise = np.sqrt(2.0 * first / gm[0] ** 2 + 2.0 * second / (gm[1] ** 2 * first_gain))
+
+    return {
+        "gain_db": 20.0 * np.log10(dc_gain),
+        "bandwidth": chain.bandwidth(),
+        "peaking_db": chain.peaking_db(),
+        "cin": cin,
+        "noise": noise,
+        "gm1": gm[0],
+        "headroom": headroom(vdrop * k * resistance_factor, device["vgs"]),
+        "stage_gain": gain,
+        "loop_gain": loop_gain,
+    }
+
+
+# whole sweep
+
+def evaluate(data, stage_count, taper, gm_over_id, vdrop, loop_gain, ptat):
+    design = size(data, stage_count, taper, gm_over_id, vdrop, loop_gain, ptat)
+    corner = {name: analyse(data, name, design, stage_count, vdrop, ptat)
+              for name in devices.CORNERS}
+    with np.errstate(invalid="ignore"):
+        peaking = np.max([corner[name]["peaking_db"] for name in corner], axis=0)
+    return {
+        "gain_ss_cold_rlow": corner["ss_cold_rlow"]["gain_db"],
+        "gain_ss_hot": corner["ss_hot"]["gain_db"],
+        "gain_ff_cold": corner["ff_cold"]["gain_db"],
+        "bandwidth_tt": corner["tt"]["bandwidth"],
+        "bandwidth_ss_hot": corner["ss_hot"]["bandwidth"],
+        "cin_ff_cold": corner["ff_cold"]["cin"],
+        "noise_ss_hot": corner["ss_hot"]["noise"],
+        "gm1_ss_hot": corner["ss_hot"]["gm1"],
+        "headroom_ss_cold_rlow": corner["ss_cold_rlow"]["headroom"],
+        "current_tt": design["current"],
+        "peaking": peaking,
+        "valid": design["valid"],
+    }
+
+
+def shortfall(table):
+    """Sum of the relative misses against every target; zero where all are met."""
+    total = np.zeros_like(table["current_tt"])
+    for name, (kind, limit) in TARGETS.items():
+        value = table[name]
+        miss = (limit - value) / abs(limit) if kind == "min" else (value - limit) / abs(limit)
+        total = total + np.maximum(miss, 0.0)
+    return np.where(table["valid"] & np.isfinite(total), total, np.inf)
+
+
+def missed_targets(table, index):
+    missed = []
+    for name, (kind, limit) in TARGETS.items():
+        value = table[name][index]
+        if (kind == "min" and value < limit) or (kind == "max" and value > limit):
+            missed.append(name)
+    return missed
+
+
+def sweep(data):
+    parts = []
+    for stage_count in STAGE_COUNTS:
+        grid = np.meshgrid(TAPERS, GM_OVER_ID, VDROPS, LOOP_GAINS, list(LAWS.values()),
+                           indexing="ij")
+        taper, gm_over_id, vdrop, loop_gain, ptat = (axis.ravel() for axis in grid)
+        with np.errstate(invalid="ignore", divide="ignore"):
+            part = evaluate(data, stage_count, taper, gm_over_id, vdrop, loop_gain, ptat)
+        part.update(stages=np.full(taper.shape, stage_count), taper=taper,
+                    gm_over_id=gm_over_id, vdrop=vdrop, loop_gain=loop_gain, ptat=ptat)
+        parts.append(part)
+    table = {name: np.concatenate([part[name] for part in parts]) for name in parts[0]}
+    table["shortfall"] = shortfall(table)
+    return table
+
+
+def choose(table, among):
+    """Most ss_hot bandwidth among passing points (ties on 10 MHz go to less current)."""
+    passing = among & (table["shortfall"] == 0.0)
+    if passing.any():
+        candidates = np.flatnonzero(passing)
+        bandwidth = np.round(table["bandwidth_ss_hot"][candidates] / 1e7)
+        order = np.lexsort((table["current_tt"][candidates], -bandwidth))
+        return int(candidates[order[0]])
+    candidates = np.flatnonzero(among)
+    return int(candidates[np.argmin(table["shortfall"][candidates])])
+
+
+# report
+
+def law_name(ptat):
+    return next(name for name, value in LAWS.items() if value == bool(ptat))
+
+
+def point(table, index):
+    return {"stage_count": int(table["stages"][index]),
+            "taper": float(table["taper"][index]),
+            "gm_over_id": float(table["gm_over_id"][index]),
+            "vdrop": float(table["vdrop"][index]),
+            "loop_gain": float(table["loop_gain"][index]),
+            "ptat": bool(table["ptat"][index])}
+
+
+ROWS = (
+    ("N", "stages", "{:.0f}", 1),
+    ("h", "taper", "{:.1f}", 1),
+    ("gm/Id at tt (1/V)", "gm_over_id", "{:.1f}", 1),
+    ("Vdrop at tt (V)", "vdrop", "{:.2f}", 1),
+    ("feedback loop gain T at tt", "loop_gain", "{:.1f}", 1),
+    ("reference law", "ptat", None, 1),
+    ("gain at ss_cold_rlow (dB)", "gain_ss_cold_rlow", "{:.1f}", 1),
+    ("gain at ss_hot (dB)", "gain_ss_hot", "{:.1f}", 1),
+    ("gain at ff_cold, not judged (dB)", "gain_ff_cold", "{:.1f}", 1),
+    ("bandwidth at tt (GHz)", "bandwidth_tt", "{:.2f}", 1e-9),
+    ("bandwidth at ss_hot (GHz)", "bandwidth_ss_hot", "{:.2f}", 1e-9),
+    ("input capacitance at ff_cold (fF)", "cin_ff_cold", "{:.1f}", 1e15),
+    ("input noise at ss_hot, 1 GHz (nV/rtHz)", "noise_ss_hot", "{:.2f}", 1e9),
+    ("gm1 at ss_hot (mS)", "gm1_ss_hot", "{:.2f}", 1e3),
+    ("least tail headroom at ss_cold_rlow (V)", "headroom_ss_cold_rlow", "{:.3f}", 1),
+    ("cascade current at tt (mA)", "current_tt", "{:.2f}", 1e3),
+    ("worst peaking over corners (dB)", "peaking", "{:.2f}", 1),
+)
+
+
+def cell(table, index, key, form, scale):
+    if form is None:
+        return law_name(table[key][index])
+    return form.format(table[key][index] * scale)
+
+
+def comparison(table, chosen, plain):
+    lines = [f"{'':42s}{'chosen':>14s}{'plain taper':>14s}"]
+    for label, key, form, scale in ROWS:
+        lines.append(f"{label:42s}{cell(table, chosen, key, form, scale):>14s}"
+                     f"{cell(table, plain, key, form, scale):>14s}")
+    for label, index in (("chosen", chosen), ("plain taper", plain)):
+        missed = missed_targets(table, index)
+        verdict = "meets every target" if not missed else "misses " + ", ".join(missed)
+        lines.append(f"{label}: {verdict} (shortfall score {table['shortfall'][index]:.3f})")
+    return "\n".join(lines)
+
+
+def fingers(width_um):
+    finger = 2.0 if width_um >= 20.0 else 1.0
+    count = max(1, int(round(width_um / finger)))
+    return f"{count} x {finger:.0f} um"
+
+
+def sizes(data, chosen):
+    arrays = {name: np.array([value]) for name, value in chosen.items() if name != "stage_count"}
+    stage_count = chosen["stage_count"]
+    design = size(data, stage_count, arrays["taper"], arrays["gm_over_id"], arrays["vdrop"],
+                  arrays["loop_gain"], arrays["ptat"])
+    sheet = devices.rsil(data, "tt")["r_sheet_ohm"]
+    rsil_width = data["rsil"]["w_um"]
+
+    lines = [f"current density {design['density'][0] * 1e6:.2f} uA/um per device at tt",
+             f"{'stage':>5s}{'W (um)':>9s}{'fingers':>12s}{'tail (uA)':>11s}{'R (ohm)':>9s}"
+             f"{'rsil 0.5 um x':>15s}{'Gf W (um)':>11s}{'Gf tail (uA)':>14s}"]
+    for i in range(stage_count):
+        width = design["width"][i][0]
+        resistance = design["resistance"][i][0]
+        feedback_width = design["feedback_width"][i][0]
+        feedback = (f"{feedback_width:11.2f}{design['feedback_tail'][i][0] * 1e6:14.0f}"
+                    if feedback_width > 0 else f"{'-':>11s}{'-':>14s}")
+        lines.append(f"{i + 1:5d}{width:9.2f}{fingers(width):>12s}{design['tail'][i][0] * 1e6:11.0f}"
+                     f"{resistance:9.1f}{resistance / sheet * rsil_width:12.2f} um{feedback}")
+    neutralisation = design["neutralisation"][0]
+    side = math.sqrt(neutralisation / data["corners"]["tt"]["cmim"]["c_per_um2_f"])
+    lines.append(f"Cn {neutralisation * 1e15:.1f} fF per side (cap_cmim about {side:.1f} x {side:.1f} um)")
+    lines.append(f"stage 1 load also carries {OFFSET_GM_TAIL / 2e-6:.0f} uA of offset Gm current per side")
+    return "\n".join(lines)
+
+
+SURFACE_TARGETS = ("gain_ss_cold_rlow", "gain_ss_hot", "peaking", "current_tt")
+
+
+def plot(table, path, chosen=None):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    usable = table["valid"].copy()
+    for name in SURFACE_TARGETS:
+        kind, limit = TARGETS[name]
+        usable &= table[name] >= limit if kind == "min" else table[name] <= limit
+
+    surface = np.full((len(STAGE_COUNTS), len(TAPERS)), np.nan)
+    for row, stage_count in enumerate(STAGE_COUNTS):
+        for column, taper in enumerate(TAPERS):
+            selected = usable & (table["stages"] == stage_count) & np.isclose(table["taper"], taper)
+            if selected.any():
+                surface[row, column] = table["bandwidth_ss_hot"][selected].max() / 1e9
+
+    figure, axes = plt.subplots(figsize=(7.0, 3.2), dpi=90)
+    axes.set_facecolor("0.85")
+    image = axes.imshow(surface, origin="lower", aspect="auto", cmap="viridis",
+                        extent=(TAPERS[0] - 0.05, TAPERS[-1] + 0.05,
+                                STAGE_COUNTS[0] - 0.5, STAGE_COUNTS[-1] + 0.5))
+    middle = np.nanmean(surface) if np.isfinite(surface).any() else 0.0
+    for row, stage_count in enumerate(STAGE_COUNTS):
+        for column, taper in enumerate(TAPERS):
+            value = surface[row, column]
+            text = "-" if np.isnan(value) else f"{value:.2f}"
+            color = "black" if np.isnan(value) or value >= middle else "white"
+            axes.text(taper, stage_count, text, ha="center", va="center", fontsize=6, color=color)
+    if chosen is not None:
+        axes.plot(table["taper"][chosen], table["stages"][chosen], "s", markersize=16,
+                  markerfacecolor="none", markeredgecolor="red")
+    axes.set_xlabel("taper h")
+    axes.set_ylabel("stages N")
+    axes.set_yticks(STAGE_COUNTS)
+    axes.set_title("best ss_hot bandwidth (GHz) with 32 dB at ss_cold_rlow and ss_hot,\n"
+                   "peaking at most 0.5 dB, cascade at most 7.5 mA (red: chosen point)", fontsize=8)
+    figure.colorbar(image, ax=axes, label="GHz")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m fustap.sweep")
+    parser.add_argument("--plot", metavar="PNG", help="write the (N, h) surface to this file")
+    arguments = parser.parse_args(argv)
+
+    try:
+        data = devices.load()
+    except devices.DeviceDataError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    table = sweep(data)
+    everything = np.ones(table["stages"].shape, dtype=bool)
+    chosen = choose(table, everything)
+    plain = choose(table, table["loop_gain"] == 0.0)
+
+    passing = int((table["shortfall"] == 0).sum())
+    print(f"{len(table['stages'])} points, {passing} meet every target")
+    if not passing:
+        print("no point meets every target, so the least shortfall is chosen "
+              "(the sum over targets of each miss relative to its limit)")
+    print(comparison(table, chosen, plain))
+    print()
+    print(sizes(data, point(table, chosen)))
+    if arguments.plot:
+        plot(table, arguments.plot, chosen)
+        print(f"wrote {arguments.plot}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

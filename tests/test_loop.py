@@ -1,0 +1,146 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from fustap import loop
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+FREQUENCY = np.logspace(2, 8, 6 * 20 + 1)
+POLE = 49e3
+
+
+def one_pole(frequency=FREQUENCY, dc_gain=10.0):
+    return dc_gain / (1 + 1j * frequency / POLE)
+
+
+def write_sweep(path, gain, frequency=FREQUENCY):
+    rows = [f" {'frequency':<16}{'real(t)':<16}{'imag(t)':<16}"]
+    rows += [f" {f:.8e}  {t.real:.8e}  {t.imag:.8e} " for f, t in zip(frequency, gain)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def run_command(path):
+    return subprocess.run(
+        [sys.executable, "-m", "fustap.loop", str(path)], cwd=ROOT, capture_output=True, text=True
+    )
+
+
+def test_one_pole():
+    margin, unity = loop.phase_margin(FREQUENCY, one_pole())
+    assert margin == pytest.approx(95.7, abs=0.3)
+    assert unity == pytest.approx(POLE * math.sqrt(99), rel=0.01)
+    assert unity == pytest.approx(488e3, rel=0.01)
+
+
+def test_positive_feedback_is_negative():
+    margin, unity = loop.phase_margin(FREQUENCY, -one_pole())
+    assert margin < 0
+    assert margin == pytest.approx(95.7 - 180, abs=0.3)
+    assert unity == pytest.approx(488e3, rel=0.01)
+
+
+def test_two_poles():
+    second = 2e6
+    gain = 10.0 / ((1 + 1j * FREQUENCY / POLE) * (1 + 1j * FREQUENCY / second))
+
+    # |T| = 1 solved as a quadratic in f squared
+    a = 1 / (POLE * second) ** 2
+    b = 1 / POLE**2 + 1 / second**2
+    c = 1 - 10.0**2
+    crossing = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    expected = 180 - math.degrees(math.atan(crossing / POLE) + math.atan(crossing / second))
+
+    margin, unity = loop.phase_margin(FREQUENCY, gain)
+    assert expected == pytest.approx(82.5, abs=0.5)
+    assert margin == pytest.approx(expected, abs=0.3)
+    assert unity == pytest.approx(crossing, rel=0.01)
+
+
+def test_phase_past_minus_180():
+    corner = 1e3
+    gain = 100.0 / (1 + 1j * FREQUENCY / corner) ** 3
+    crossing = corner * math.sqrt(100.0 ** (2 / 3) - 1)
+    expected = 180 - 3 * math.degrees(math.atan(crossing / corner))
+
+    margin, unity = loop.phase_margin(FREQUENCY, gain)
+    assert expected < -40
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert unity == pytest.approx(crossing, rel=0.01)
+
+
+def test_gain_below_one():
+    margin, unity = loop.phase_margin(FREQUENCY, one_pole(dc_gain=0.5))
+    assert margin == -180
+    assert unity is None
+
+
+def test_gain_above_one_throughout():
+    margin, _ = loop.phase_margin(FREQUENCY, one_pole(dc_gain=1e6))
+    assert margin == -180
+
+
+def test_command(tmp_path):
+    path = tmp_path / "loop_one_pole.txt"
+    write_sweep(path, one_pole())
+    result = run_command(path)
+    assert result.returncode == 0, result.stderr
+
+    lines = result.stdout.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["phase_margin_deg", "unity_khz"]
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+    assert figures["phase_margin_deg"] == pytest.approx(95.7, abs=0.3)
+    assert figures["unity_khz"] == pytest.approx(488, rel=0.01)
+
+
+def test_command_positive_feedback(tmp_path):
+    path = tmp_path / "loop_positive.txt"
+    write_sweep(path, -one_pole())
+    result = run_command(path)
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout.splitlines()[0].split(" = ")[1]) < 0
+
+
+GARBLED = [
+    "loop_empty.txt",
+    "loop_text.txt",
+    "loop_no_header.txt",
+    "loop_two_columns.txt",
+    "loop_time_header.txt",
+    "loop_backwards.txt",
+]
+
+
+@pytest.mark.parametrize("name", GARBLED)
+def test_garbled_file_fails(name):
+    path = CASES / name
+    with pytest.raises(ValueError):
+        loop.measure_file(path)
+    result = run_command(path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr
+
+
+def test_missing_file_fails(tmp_path):
+    path = tmp_path / "loop_missing.txt"
+    with pytest.raises(ValueError):
+        loop.measure_file(path)
+    result = run_command(path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_ngspice_one_pole(tmp_path):
+    deck = CASES / "loop_one_pole.sp"
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    margin, unity = loop.measure_file(tmp_path / "loop.txt")
+    assert margin == pytest.approx(95.7, abs=0.3)
+    assert unity == pytest.approx(488e3, rel=0.01)
