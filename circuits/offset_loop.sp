@@ -10,11 +10,11 @@ xrbn hn fn vss rhigh w=0.5u l=360u
 xcf fp fn cap_cmim w=47u l=47u
 
 * Gm pair; the device whose gate follows senp drains on fbp, so the loop is negative
-xg1 fbp fp g1 vss sg13_lv_nmos w=4u l=0.5u ng=2
-xg2 fbn fn g2 vss sg13_lv_nmos w=4u l=0.5u ng=2
+xg1 fbp fp g1 vss sg13_lv_nmos w=16u l=0.3u ng=8
+xg2 fbn fn g2 vss sg13_lv_nmos w=16u l=0.3u ng=8
 
 * degeneration sets the loop gain near 10 and the range past 4 sigma of stage 1 offset
-xrdeg g1 g2 vss rsil w=0.5u l=300u
+xrdeg g1 g2 vss rsil w=0.5u l=14.3u
 
 * two tails of 4 units, 100 uA each
 xt1 g1 vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4

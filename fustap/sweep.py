@@ -25,7 +25,7 @@ STAGE_WIRE = 5e-15
 NEUTRALISATION_RATIO = 0.8
 OFFSET_GM_TAIL = 0.2e-3
 OFFSET_GM_DRAIN = 15e-15
-CML_INPUT_WIDTH_UM = 24.0
+CML_INPUT_WIDTH_UM = 14.0
 CML_GAIN = 1.5
 SENSE_FILTER = 8e-15
 
@@ -118,9 +118,9 @@ def stage_gain(gm, conductance):
     return gm / conductance
 
 
-def stage_input_capacitance(cgg, cgd, gain):
-    # Cgs + Cgb + Cgd*(1 + A), with Cgs + Cgb = Cgg - Cgd
-    return cgg + gain * cgd
+def stage_input_capacitance(cgg, cgd, gain, neutralisation):
+    # Cgs + Cgb + Cgd*(1 + A) + Cn*(1 - A), with Cgs + Cgb = Cgg - Cgd
+    return cgg + gain * cgd + neutralisation * (1.0 - gain)
 
 
 def input_capacitance(cgg, cgd, gain, neutralisation, wire=INPUT_WIRE):
@@ -197,7 +197,7 @@ def size(data, stage_count, taper, gm_over_id, vdrop, loop_gain, ptat):
         feedback_tail[a - 1] = tail[a - 1] * share / (1.0 - share)
     extra = [np.full_like(width_1, OFFSET_GM_TAIL)] + feedback_tail[1:]
     resistance = [load_resistance(vdrop, tail[i], extra[i]) for i in range(stage_count)]
-    neutralisation = NEUTRALISATION_RATIO * tt["cgd"] * width_1
+    neutralisation = [NEUTRALISATION_RATIO * tt["cgd"] * value for value in width]
 
     return {
         "density": density, "share": share, "width": width, "tail": tail,
@@ -232,21 +232,23 @@ def analyse(data, corner, design, stage_count, vdrop, ptat):
     dc_gain = np.prod(gain, axis=0) / np.prod([1.0 + loop_gain[a] for a, _ in pairs], axis=0)
 
     # node capacitance per side
-    neutralisation = design["neutralisation"] * devices.cmim_factor(data, corner)
+    neutralisation = [value * devices.cmim_factor(data, corner) for value in design["neutralisation"]]
     capacitance = []
     for i in stages:
         node = (device["cdd"] * (width[i] + feedback_width[i])
                 + output_miller(device["cgd"] * width[i], gain[i])
+                + neutralisation_load(neutralisation[i], gain[i])
                 + STAGE_WIRE + body_capacitance(data, corner, design["resistance"][i]))
         if i + 1 < stage_count:
             node = node + stage_input_capacitance(device["cgg"] * width[i + 1],
-                                                  device["cgd"] * width[i + 1], gain[i + 1])
+                                                  device["cgd"] * width[i + 1], gain[i + 1],
+                                                  neutralisation[i + 1])
         else:
-            # the CML input pair is taken at the cascade density
+            # the CML input pair is taken at the cascade density, without neutralisation
             node = node + SENSE_FILTER + stage_input_capacitance(
-                device["cgg"] * CML_INPUT_WIDTH_UM, device["cgd"] * CML_INPUT_WIDTH_UM, CML_GAIN)
+                device["cgg"] * CML_INPUT_WIDTH_UM, device["cgd"] * CML_INPUT_WIDTH_UM, CML_GAIN, 0.0)
         if i == 0:
-            node = node + neutralisation_load(neutralisation, gain[0]) + OFFSET_GM_DRAIN
+            node = node + OFFSET_GM_DRAIN
         if (i, i + 1) in pairs:
             node = node + device["cgg"] * feedback_width[i - 1]
         capacitance.append(node)
@@ -254,7 +256,7 @@ def analyse(data, corner, design, stage_count, vdrop, ptat):
 
     # chain from the source to the CML input
     cin = input_capacitance(device["cgg"] * width[0], device["cgd"] * width[0], gain[0],
-                            neutralisation)
+                            neutralisation[0])
     sections = [("single", SOURCE_RESISTANCE * cin), ("single", tau[0])]
     for a, b in pairs:
         sections.append(("pair", tau[a - 1], tau[b - 1], loop_gain[a]))
@@ -423,20 +425,21 @@ def sizes(data, chosen):
     sheet = devices.rsil(data, "tt")["r_sheet_ohm"]
     rsil_width = data["rsil"]["w_um"]
 
+    cmim = data["corners"]["tt"]["cmim"]["c_per_um2_f"]
     lines = [f"current density {design['density'][0] * 1e6:.2f} uA/um per device at tt",
              f"{'stage':>5s}{'W (um)':>9s}{'fingers':>12s}{'tail (uA)':>11s}{'R (ohm)':>9s}"
-             f"{'rsil 0.5 um x':>15s}{'Gf W (um)':>11s}{'Gf tail (uA)':>14s}"]
+             f"{'rsil 0.5 um x':>15s}{'Gf W (um)':>11s}{'Gf tail (uA)':>14s}{'Cn (fF)':>9s}"
+             f"{'cmim side (um)':>16s}"]
     for i in range(stage_count):
         width = design["width"][i][0]
         resistance = design["resistance"][i][0]
         feedback_width = design["feedback_width"][i][0]
         feedback = (f"{feedback_width:11.2f}{design['feedback_tail'][i][0] * 1e6:14.0f}"
                     if feedback_width > 0 else f"{'-':>11s}{'-':>14s}")
+        neutralisation = design["neutralisation"][i][0]
         lines.append(f"{i + 1:5d}{width:9.2f}{fingers(width):>12s}{design['tail'][i][0] * 1e6:11.0f}"
-                     f"{resistance:9.1f}{resistance / sheet * rsil_width:12.2f} um{feedback}")
-    neutralisation = design["neutralisation"][0]
-    side = math.sqrt(neutralisation / data["corners"]["tt"]["cmim"]["c_per_um2_f"])
-    lines.append(f"Cn {neutralisation * 1e15:.1f} fF per side (cap_cmim about {side:.1f} x {side:.1f} um)")
+                     f"{resistance:9.1f}{resistance / sheet * rsil_width:12.2f} um{feedback}"
+                     f"{neutralisation * 1e15:9.1f}{math.sqrt(neutralisation / cmim):16.2f}")
     lines.append(f"stage 1 load also carries {OFFSET_GM_TAIL / 2e-6:.0f} uA of offset Gm current per side")
     return "\n".join(lines)
 

@@ -1,0 +1,38 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+EYE_RUN := build/signoff/fustap.sim.eye/spec/eye/tt
+
+.PHONY: all eye test pytest signoff sweep devices prbs clean
+
+all: eye
+
+# PRBS7 eye of the whole amplifier at tt and its plot
+eye: benches/prbs7.inc
+	$(SIGNOFF) sim signoff/fustap.toml eye --corner tt
+	$(PYTHON) -m fustap.plots eye $(EYE_RUN)/eye.txt doc/eye_tt.png
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# SIGNOFF OPEN passes (every failure is on the pending list), FAIL and ERROR stop the build
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo; echo "pending (signoff/pending):"; cat signoff/pending; exit $$status
+
+sweep:
+	$(PYTHON) -m fustap.sweep --plot doc/sweep_nh.png
+
+devices:
+	$(PYTHON) -m fustap.devices
+
+prbs:
+	$(PYTHON) -m fustap.prbs benches/prbs7.inc
+
+clean:
+	rm -rf build
