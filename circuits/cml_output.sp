@@ -5,11 +5,11 @@
 xm1 outn inp s vss sg13_lv_nmos w=14u l=0.13u ng=7
 xm2 outp inn s vss sg13_lv_nmos w=14u l=0.13u ng=7
 
-* 375 ohm x 0.8 mA gives 0.3 V per side, 600 mVpp differential
-xr1 vdd outn vss rsil w=1u l=71.4u
-xr2 vdd outp vss rsil w=1u l=71.4u
+* 500 ohm x 0.6 mA gives 0.3 V per side, 600 mVpp differential
+xr1 vdd outn vss rsil w=0.5u l=34.82u
+xr2 vdd outp vss rsil w=0.5u l=34.82u
 
-* tail, 32 units of 25 uA
+* tail, 24 units of 25 uA
 xt s vbn vss vss sg13_lv_nmos w=96u l=0.5u ng=24
 
 .ends cml_output

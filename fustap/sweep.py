@@ -26,7 +26,10 @@ NEUTRALISATION_RATIO = 0.8
 OFFSET_GM_TAIL = 0.2e-3
 OFFSET_GM_DRAIN = 15e-15
 CML_INPUT_WIDTH_UM = 14.0
-CML_GAIN = 1.5
+CML_TAIL = 0.6e-3
+CML_LOAD = 500.0
+OUTPUT_LOAD = 40e-15
+OUTPUT_WIRE = 10e-15
 SENSE_FILTER = 8e-15
 
 # targets
@@ -229,7 +232,15 @@ def analyse(data, corner, design, stage_count, vdrop, ptat):
     gain = [stage_gain(gm[i], conductance[i]) for i in stages]
     loop_gain = {a: device["gm"] * feedback_width[a - 1] / conductance[a - 1] * gain[b - 1]
                  for a, b in pairs}
-    dc_gain = np.prod(gain, axis=0) / np.prod([1.0 + loop_gain[a] for a, _ in pairs], axis=0)
+    # output stage, at its own current density
+    cml = devices.nmos_at_density(data, corner, CML_TAIL / (2.0 * CML_INPUT_WIDTH_UM) * k)
+    cml_conductance = 1.0 / (CML_LOAD * resistance_factor) + cml["gds"] * CML_INPUT_WIDTH_UM
+    cml_gain = stage_gain(cml["gm"] * CML_INPUT_WIDTH_UM, cml_conductance)
+    cml_node = (cml["cdd"] * CML_INPUT_WIDTH_UM + output_miller(cml["cgd"] * CML_INPUT_WIDTH_UM, cml_gain)
+                + OUTPUT_WIRE + OUTPUT_LOAD + body_capacitance(data, corner, CML_LOAD))
+
+    dc_gain = (np.prod(gain, axis=0) * cml_gain
+               / np.prod([1.0 + loop_gain[a] for a, _ in pairs], axis=0))
 
     # node capacitance per side
     neutralisation = [value * devices.cmim_factor(data, corner) for value in design["neutralisation"]]
@@ -244,9 +255,8 @@ def analyse(data, corner, design, stage_count, vdrop, ptat):
                                                   device["cgd"] * width[i + 1], gain[i + 1],
                                                   neutralisation[i + 1])
         else:
-            # the CML input pair is taken at the cascade density, without neutralisation
             node = node + SENSE_FILTER + stage_input_capacitance(
-                device["cgg"] * CML_INPUT_WIDTH_UM, device["cgd"] * CML_INPUT_WIDTH_UM, CML_GAIN, 0.0)
+                cml["cgg"] * CML_INPUT_WIDTH_UM, cml["cgd"] * CML_INPUT_WIDTH_UM, cml_gain, 0.0)
         if i == 0:
             node = node + OFFSET_GM_DRAIN
         if (i, i + 1) in pairs:
@@ -254,7 +264,7 @@ def analyse(data, corner, design, stage_count, vdrop, ptat):
         capacitance.append(node)
     tau = [capacitance[i] / conductance[i] for i in stages]
 
-    # chain from the source to the CML input
+    # chain from the source to the output pins
     cin = input_capacitance(device["cgg"] * width[0], device["cgd"] * width[0], gain[0],
                             neutralisation[0])
     sections = [("single", SOURCE_RESISTANCE * cin), ("single", tau[0])]
@@ -262,6 +272,7 @@ def analyse(data, corner, design, stage_count, vdrop, ptat):
         sections.append(("pair", tau[a - 1], tau[b - 1], loop_gain[a]))
     if stage_count % 2 == 0:
         sections.append(("single", tau[-1]))
+    sections.append(("single", cml_node / cml_conductance))
     chain = Chain(sections)
 
     # differential input noise
