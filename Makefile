@@ -4,9 +4,13 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 EYE_RUN := build/signoff/fustap.sim.eye/spec/eye/tt
 
-.PHONY: all eye test pytest signoff sweep devices prbs clean
+.PHONY: all setup eye test pytest signoff sweep devices prbs clean
 
 all: eye
+
+# Python packages the project imports
+setup:
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q numpy scipy matplotlib pytest
 
 # PRBS7 eye of the whole amplifier at tt and its plot
 eye: benches/prbs7.inc
@@ -20,6 +24,7 @@ pytest:
 
 # SIGNOFF OPEN passes (every failure is on the pending list), FAIL and ERROR stop the build
 signoff:
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \

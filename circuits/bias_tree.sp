@@ -2,7 +2,7 @@
 .subckt bias_tree iref vbn vdd vss
 
 * reference device, one unit of 4 fingers (100 uA at tt)
-* rshift drops about 0.15 V so the reference sits near the tails' VDS, which keeps the mirror ratio close to the finger count
+* rshift drops about 0.15 V so the reference sits nearer the tails' VDS and the mirror ratio nearer the finger count
 xrshift iref dref vss rsil w=0.5u l=104u
 xmref dref iref vss vss sg13_lv_nmos w=16u l=0.5u ng=4
 

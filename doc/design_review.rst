@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who reported only faults they could show with a failing case. A second reading of the plan added cases 14 and 15. The table keeps each case, its severity, the fix taken into the design and the test or run that covers it. A run named here is a row of ``signoff run signoff/fustap.toml`` on the schematic unless it says otherwise. Entries marked pending wait for a part that is not built yet and stand in signoff/pending.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - rsil is 1.40 times nominal at ss_hot, so every load pole falls with it. A plain taper reaches about 2.0 GHz at tt and 1.45 GHz at ss_hot, short of 1.8 GHz after extraction.
+     - serious
+     - Bandwidth budgeted at ss_hot (2.0 GHz on the schematic). Active-feedback pairs around stage pairs. The sweep judges bandwidth at ss_hot and prints the plain taper beside the chosen point.
+     - bandwidth at every corner (1.91 GHz at ss_hot); the sweep's prediction beside it in the README
+   * - 2
+     - Stage 1 sized for noise alone has 130 to 290 fF of input capacitance per side with Miller, against 100 fF.
+     - serious
+     - Stage 1 sized from the input capacitance budget with Miller at ff_cold. Neutralisation capacitors of 0.8 Cgd. No feedback pair on the stage 1 output.
+     - input_capacitance at every corner (93.7 fF at ff_cold); input_noise at ss_hot (3.78 nV/rtHz)
+   * - 3
+     - With a fixed reference current, rsil at bcs and 0 C costs 2 dB of gain per stage, leaving under 30 dB. The plain (gm/Id) Vdrop gain formula leaves out ro.
+     - serious
+     - Tail currents follow a reference voltage over a kit rsil, so Vdrop tracks the load resistors. The sweep and the benches use A = gm (R || ro).
+     - gain at ss_cold_rlow (30.6 dB) and ff_cold; eye_height at every corner
+   * - 4
+     - A PRBS source that starts on a bit level charges the offset loop with a false offset that outlasts the 51 ns eye window, closing the eye at ss_cold_rlow.
+     - serious
+     - The source sits at zero differential at t = 0 and starts its first bit at 1 ns. The eye bench prints the filter voltage at the start and end of the measured period.
+     - eye_height at ss_cold_rlow (491 mV); tests/test_prbs.py checks the zero start
+   * - 5
+     - With the Gm drains swapped, the loop bench as first planned still reports a margin above 60 degrees, and single-leg injection measures T/(2 + T).
+     - serious
+     - Equal and opposite injection in series with both sense inputs. Margin is 180 degrees plus the phase unwrapped from 100 Hz, negative where Re T at 100 Hz is not positive or T never crosses 0 dB.
+     - loop_stability at every corner; the swapped_loop_drains fault (margin -84 degrees at tt); tests/test_loop.py on T = +10/(1 + jf/49 kHz) and its negative
+   * - 6
+     - The filter's rhigh, the Gm drains and the rsil body capacitance were left out of the sweep, 10 to 20 % of bandwidth.
+     - serious
+     - The sweep carries every one of these loads and the output stage pole. The rhigh at the sense end has a short head segment so its body capacitance stays off stage 7.
+     - bandwidth against the sweep's prediction (README); model_agreement pending with the model
+   * - 7
+     - At ss and 0 C the stage Vgs leaves the tail about 0.11 V at 1.08 V, and the Gm current lowers the stage 1 output further.
+     - serious
+     - The sweep bounds Vdrop by the tail headroom at ss_cold_rlow and counts the Gm current in R1. The ac bench prints VDS - VDSAT of every tail.
+     - ac bench operating point at every corner; see case 18 for ss_hot
+   * - 8
+     - The lower cutoff reaches 1.0 to 1.5 MHz at ss_hot, and two grounded 6.5 pF capacitors are large.
+     - minor (stretch)
+     - One floating 3.3 pF cap_cmim with 1 MOhm of rhigh per side, loop gain near 10.
+     - lower_cutoff at every corner (0.24 MHz at ff_cold)
+   * - 9
+     - The plan's current table understated stages 2 to N.
+     - minor
+     - Currents come from the sweep.
+     - power at tt (6.97 mW)
+   * - 10
+     - A fixed voltage over rsil raises the ss_cold_rlow current to 1.33 times and leaves a tail below its saturation voltage after a node that also carries feedback current.
+     - serious
+     - PTAT voltage over rsil. Loads that carry feedback or offset current are sized for the sum.
+     - ac bench tail margins at ss_cold_rlow (21 mV and more); gain at ss_cold_rlow
+   * - 11
+     - A fixed voltage over rsil cuts the ss_hot current to 0.72 of tt, and the noise reaches 3.8 to 4.1 nV/rtHz.
+     - serious
+     - PTAT over rsil keeps 0.89 of the tt current at ss_hot. The sweep judges noise and gm1 at ss_hot.
+     - input_noise at ss_hot; the sweep's gm1 (5.06 mS, short of its 6 mS budget, noise row met)
+   * - 12
+     - The active-feedback pairs are feedback amplifiers with no stability figure.
+     - serious
+     - The row feedback_stability bounds the peaking above the 100 MHz gain at every corner.
+     - feedback_stability at every corner; the uncrossed_feedback_pair fault, see case 16
+   * - 13
+     - Device capacitances are about 4 % higher at ff_cold and the cap_cmim 10 % lower, so a stage 1 sized from tt data misses its budget there.
+     - minor
+     - Device data at every corner, stage 1 sized at ff_cold with the bcs capacitor.
+     - input_capacitance at ff_cold
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - The input common mode may sit 50 mV below vdd - 0.25 V, where stage 1's tail runs out of headroom at 1.08 V, ss and 0 C, while every bench drove the nominal common mode. The case held in part. At ss_cold_rlow with the input at vdd - 0.30 V the stage 1 tail sits 5 mV below its saturation voltage, and the gain falls by only 0.16 dB because stage 1 runs at 11.2 uA/um.
+     - serious
+     - Stage 1 is sized by the sweep for an input at vdd - 0.30 V. Gain, bandwidth, noise and eye height are also run at both ends of the window (rows gain_input_window, bandwidth_input_window, input_noise_input_window, eye_height_input_window).
+     - the four window rows at every corner (worst 30.4 dB, 1.90 GHz, 3.84 nV/rtHz, 488 mV, all at the low end)
+   * - 15
+     - Drawing a block would delete the wire load of routes between blocks that no extraction contains, hiding about 7 ps on stage 7.
+     - serious
+     - The estimated loads are split into wires_cascade (inside the cascade cell, removed when it is drawn) and wires_route (routes between blocks, kept until the top-level routing is extracted).
+     - circuits/fustap.sp; the extracted runs are pending with the layout of the cascade
+
+Found in design
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 16
+     - The peaking row does not catch a feedback pair whose drains are exchanged. The pair then feeds back positively with a loop gain above 1, its balanced operating point is unstable and the small-signal gain shows a low-pass of 0.47 GHz at 51.7 dB with 0.18 dB of peaking. The eye at tt still has no bit errors, with 0.51 UI of jitter.
+     - serious
+     - None to the circuit. The planted fault is held to the row it breaks, bandwidth, and a stability figure that sees a right-half-plane pole is open for the corner work.
+     - the uncrossed_feedback_pair fault fails bandwidth
+   * - 17
+     - The measured Cgd of sg13_lv_nmos is about 0.25 of Cgg, not 0.47, so stage 1 neutralisation frees less width than planned and gm1 stays near 5 mS at ss_hot.
+     - minor
+     - Neutralisation on every stage, which the sweep models. The noise row holds at 3.78 nV/rtHz.
+     - input_noise at ss_hot; fustap/data/devices.json from ``make devices``
+   * - 18
+     - PTAT over rsil raises Vdrop to about 0.33 V at ss_hot, where vdd is 1.08 V. The tails of stages 2 to 7, the feedback pairs and the output stage then sit up to 34 mV below their saturation voltage (ac bench operating point at ss_hot), so their currents depend on VDS. The rows still hold there (39.2 dB, 1.91 GHz, 3.78 nV/rtHz).
+     - serious
+     - Open for the corner work. The sweep judges headroom at ss_cold_rlow only and must also judge it at ss_hot.
+     - ac bench operating point at ss_hot

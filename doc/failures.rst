@@ -1,0 +1,30 @@
+Design failures
+===============
+
+Each note gives what failed, in which run, its cause and the fix. All runs are on the schematic.
+
+Last stage starved by the output stage
+--------------------------------------
+
+The first cascade (five stages tapered by h = 1.6, stage 5 at 200 uA into 2.8 kOhm) reached 1.23 GHz at tt in the ac bench, with the gain after stage 4 still flat to 3.1 GHz. Stage 5 drove the output stage's 20 um input pair, the sense filter and its own 200 um rsil load, about 60 fF, a pole near 0.9 GHz. Down-scaling cannot continue into a load of fixed size. The taper was cut to h = 1.2 and the output stage to 14 um at 0.6 mA, which gave 1.85 GHz at tt at the same current density.
+
+Offset loop gain too low
+------------------------
+
+The first Gm pair (4 um by 0.5 um devices with 4.2 kOhm of rsil between the sources) gave a DC loop gain of only 1.8 in the loop bench at tt. A second pair (10 um by 0.5 um, 400 ohm) reached 5.2, and the residual offset of 50 mismatch samples still spanned -2.57 mV to 2.16 mV (3 sigma about the mean) against 3 mV. The degeneration and the long devices left too little transconductance. The devices became 16 um by 0.3 um with 200 ohm between the sources, which sets the loop gain near 10 (about 20 dB at tt). The residual offset is now within 1.67 mV and the margin 95 to 100 degrees.
+
+Bandwidth at ss_hot
+-------------------
+
+The bandwidth row missed at ss_hot in three recorded attempts before it was met.
+
+#. The sweep's first chosen point (N = 7, h = 1.2, gm/Id 12, Vdrop 0.29 V, T = 1.4) with neutralisation on stage 1 alone gave 2.12 GHz at tt and 1.75 GHz at ss_hot.
+#. The same point with neutralisation of 0.8 Cgd on every stage gave 2.34 GHz at tt and 2.00 GHz at ss_hot. The sweep did not model these capacitors yet, so the point was not adopted as it stood.
+#. With neutralisation on every stage in the sweep, it chose Vdrop 0.26 V and T = 1.0, predicted 2.34 GHz at tt and 2.16 GHz at ss_hot, and the transistors gave 2.04 GHz and 1.73 GHz. The sweep's chain ended at the output stage's input and left out the output stage's own pole (500 ohm into about 65 fF), so it favoured less feedback.
+
+With the output stage in the sweep's chain, the chosen point became Vdrop 0.27 V and T = 1.2, predicted at 2.31 GHz (tt) and 2.07 GHz (ss_hot). The transistors give 2.25 GHz and 1.91 GHz, which meets the row. The sweep still reads about 8 % high at ss_hot, where the tails sit below their saturation voltage (design review, case 18).
+
+Tail currents away from the finger ratio
+----------------------------------------
+
+An operating-point run of the whole amplifier showed the stage 1 tail at 0.90 of its finger ratio to the reference at ss_cold_rlow and at 1.14 at ff_cold. The unit tail device (four 4 um by 0.5 um fingers for 100 uA) loses about 13 % of its current between a VDS of 0.35 V and 0.15 V at tt, and the tails sit between 0.2 V and 0.48 V over the corners while the reference device sits near 0.25 V to 0.35 V. The 1.5 kOhm rsil in series with the reference device's drain lowers its VDS toward the tails', but the error at the cold corners remains. This is open for the corner work. It costs gain at ss_cold_rlow, where the gain row holds with 0.6 dB to spare.
