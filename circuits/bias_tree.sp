@@ -6,7 +6,7 @@
 xrshift iref dref vss rsil w=0.5u l=104u
 xmref dref iref vss vss sg13_lv_nmos w=16u l=0.5u ng=4
 
-* vbn filter against tail switching noise; the tail gates add several pF more
+* vbn filter against tail switching noise, the tail gates add several pF more
 xrfilt iref vbn vss rhigh w=0.5u l=18.4u
 xcfilt vbn vss cap_cmim w=20u l=20u
 

@@ -1,7 +1,7 @@
 * fustap offset-cancellation loop
 .subckt offset_loop senp senn fbp fbn vbn vdd vss
 
-* sense filter, 1 Mohm per side with 3.3 pF across, pole near 24 kHz
+* sense filter, 1 MOhm per side with 3.3 pF across, pole near 24 kHz
 * the short head segment keeps the long resistor's body capacitance off the last gain stage
 xrhp senp hp vss rhigh w=0.5u l=7.4u
 xrbp hp fp vss rhigh w=0.5u l=360u
@@ -9,7 +9,7 @@ xrhn senn hn vss rhigh w=0.5u l=7.4u
 xrbn hn fn vss rhigh w=0.5u l=360u
 xcf fp fn cap_cmim w=47u l=47u
 
-* Gm pair; the device whose gate follows senp drains on fbp, so the loop is negative
+* Gm pair, the device whose gate follows senp drains on fbp so the loop is negative
 xg1 fbp fp g1 vss sg13_lv_nmos w=16u l=0.3u ng=8
 xg2 fbn fn g2 vss sg13_lv_nmos w=16u l=0.3u ng=8
 
