@@ -5,7 +5,8 @@
 * every stage inverts, so the gate on the n side drives the p output
 * tails are 4u/0.5u unit fingers of 25 uA, so ratios are finger counts
 * loads are rsil at 7.18 ohm per square of 0.5 um, head resistance included
-* each stage carries cross-coupled neutralisation of 0.8 Cgd, from each input to the output in phase with it
+* each stage carries cross-coupled neutralisation from each input to the output in phase with it,
+* 0.8 Cgd of the device data at VDS 0.5 V, which is about 0.65 of Cgd at the stage bias
 
 * stage 1, width set by the input capacitance limit
 xm1a o1n inp s1 vss sg13_lv_nmos w=44u l=0.13u ng=22

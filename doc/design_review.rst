@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who reported only faults they could show with a failing case. A second reading of the plan added cases 14 and 15. The table keeps each case, its severity, the fix taken into the design and the test or run that covers it. A run named here is a row of ``signoff run signoff/fustap.toml`` on the schematic unless it says otherwise. Entries marked pending wait for a part that is not built yet and stand in signoff/pending.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who reported only faults they could show with a failing case. A second reading of the plan added cases 14 and 15. The design as built departs from the plan (neutralisation on every stage, seven stages at h = 1.2, a 0.6 mA output stage, a lightly degenerated Gm pair, a level-shifted reference device, split wire loads), so it was reviewed again by a reviewer who had only the requirements and the built design. That review, which ran its own ngspice cases on the schematic, gave cases 19 to 23. The table keeps each case, its severity, the fix taken into the design and the test or run that covers it. A run named here is a row of ``signoff run signoff/fustap.toml`` on the schematic unless it says otherwise. Entries marked pending wait for a part that is not built yet and stand in signoff/pending.
 
 Plan review
 -----------
@@ -131,3 +131,43 @@ Found in design
      - serious
      - Open for the corner work. The sweep judges headroom at ss_cold_rlow only and must also judge it at ss_hot.
      - ac bench operating point at ss_hot
+
+Review of the built design
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 19
+     - The bandwidth at ss_hot with the input common mode 50 mV low is 1.90 GHz, 6 % above the row, while the layout is expected to cost about 10 %. Doubling every estimated wire load gives 1.73 GHz. A faster output stage (400 ohm, 0.75 mA) reaches 1.99 GHz but drops the gain at ss_cold_rlow to 29.8 dB.
+     - serious
+     - Open for the corner work. The bandwidth at ss_hot must reach 2.0 GHz on the schematic before the cascade is drawn, mainly by narrowing the gain spread over corners (case 21). A bench case with the route loads doubled is to come with it.
+     - bandwidth and bandwidth_input_window at ss_hot; the wire-load case is pending with the layout
+   * - 20
+     - The input capacitance was not run at the ends of the common-mode window. At ff_cold it is 94.6 fF with the common mode 50 mV high, against 93.7 fF at the centre, which leaves less margin than the 7 fF estimated for the input route.
+     - minor
+     - Row input_capacitance_input_window added. The input route estimate must stay below 5 fF in the layout.
+     - input_capacitance_input_window at every corner (94.6 fF at ff_cold)
+   * - 21
+     - The tails leave the finger ratio over the corners (0.90 of it for stage 1 at ss_cold_rlow, 1.14 at ff_cold), and at ss_hot 7 of 12 tails sit below their saturation voltage. The gain then spans 33.9 dB at ss_cold to 39.2 dB at ss_hot on the same resistor corner. A longer level-shift resistor (160 um) gains 0.95 dB at ss_cold_rlow and reaches 2.00 GHz at ss_hot but drives the reference device into triode at ss_hot.
+     - minor (sets the margin of case 19)
+     - Open for the corner work. The reference device's drain should follow a replica tail node, or the reference law should carry less PTAT slope with lower-VDSAT tails.
+     - ac bench operating point at every corner; gain at ss_cold_rlow and ss_hot
+   * - 22
+     - The eye bench runs without mismatch. With the worst residual offset of the 50 tt samples applied at ss_cold_rlow, the jitter rises from 0.009 UI to 0.072 UI and the eye height falls from 491 mV to 484 mV. Scaled to the 3-sigma residual at that corner the jitter is estimated near 0.1 UI.
+     - minor (stretch row)
+     - Open for the corner and mismatch work. The eye rows are to run with mismatch samples or with an input offset equal to the 3-sigma residual.
+     - ddj at every corner, without mismatch
+   * - 23
+     - The neutralisation capacitors are 0.8 of Cgd in the sweep's device data (VDS 0.5 V), which an AC run at the stage 1 bias shows as 0.65 of the Cgd there (11.8 fF against 18.2 fF). On stages 3, 5 and 7 the Cgd of the feedback devices sits in parallel, and on stage 3 at ss_hot the total reaches 0.995 Cgd, close to over-neutralisation once layout coupling adds to it.
+     - minor
+     - The netlist comment states the ratio as it is. The layout must keep o2p to o3p coupling (and its twins) small, and the ratio must count the feedback devices when the sizes are revisited.
+     - input admittance checked from 1 MHz to 40 GHz at every corner in the review (73 fF to 95 fF, no negative capacitance); no standing bench
+
+The same review found no latching or hysteresis in the feedback pairs (DC sweeps in both directions at ss_hot and ff_cold, with the offset loop open), no negative input capacitance from 1 MHz to 40 GHz at any corner, no bit errors under an overload of 400 mVpp to 1 Vpp, an offset-loop range of at least 8 sigma of the raw offset, and a residual offset of -2.39 mV to 2.02 mV (3 sigma) at ss_cold_rlow, where the loop gain falls to 6.1. It did not check layout, power-up, supply ripple, power away from tt, or the loop's settling under long runs of equal bits.

@@ -2,7 +2,7 @@
 
 Fustap is an inductorless limiting amplifier for the optical receiver lanes of a many-core processor, built at transistor level on IHP SG13G2. It takes the differential output of a transimpedance stage, tens of millivolts at 2.5 Gb/s, and drives a CML swing of about 600 mV differential into the next stage's input of 40 fF per side.
 
-The gain comes from a cascade of seven resistively loaded NMOS differential pairs, each 1.2 times smaller than the one before (down-scaling), so each stage drives a lighter load. Active-feedback pairs around stages 2 and 3, 4 and 5, and 6 and 7 and cross-coupled neutralisation capacitors on every stage extend the bandwidth without spiral coils, which keeps the lane free of magnetic coupling into its neighbours. An offset-cancellation loop senses the last gain stage through an rhigh and cap_cmim low-pass and steers current into the loads of stage 1. Every tail is mirrored from one reference current, a PTAT voltage over a kit rsil resistor, so the voltage drop across each load and with it the stage gain hold over temperature and resistor corners.
+The gain comes from a cascade of seven resistively loaded NMOS differential pairs, each 1.2 times smaller than the one before (down-scaling), so each stage drives a lighter load. Active-feedback pairs around stages 2 and 3, 4 and 5, and 6 and 7 and cross-coupled neutralisation capacitors on every stage extend the bandwidth without spiral coils, which keeps the lane free of magnetic coupling into its neighbours. An offset-cancellation loop senses the last gain stage through an rhigh and cap_cmim low-pass and steers current into the loads of stage 1. Every tail is mirrored from one reference current, a PTAT voltage over a kit rsil resistor, so the voltage drop across each load follows the rsil corner and the stage gain holds over the resistor corners. Over temperature the drop rises with the PTAT voltage, and the gain at ss rises from 33.9 dB at 0 C to 39.2 dB at 100 C.
 
 ```
             50 ohm      +----------------------------------- cascade -----------------------------------+
@@ -58,9 +58,9 @@ Every figure below is from the schematic (transistor netlists with junction area
 | Lower cutoff (stretch) | at most 1 MHz | 0.19 MHz | 0.24 MHz | ff_cold |
 | Model bandwidth error | at most 10 % | not built | | |
 
-Gain, bandwidth, noise and eye height are also run with the input common mode at both ends of its window (vdd - 0.30 V and vdd - 0.20 V). The worst figures there are 30.4 dB, 1.90 GHz, 3.84 nV/rtHz and 488 mV, all with the common mode 50 mV low.
+Gain, bandwidth, input capacitance, noise and eye height are also run with the input common mode at both ends of its window (vdd - 0.30 V and vdd - 0.20 V). The worst figures there are 30.4 dB, 1.90 GHz, 3.84 nV/rtHz and 488 mV with the common mode 50 mV low, and 94.6 fF with it 50 mV high.
 
-Every binding row is met on the schematic, but three budgets of the plan are not. The gain at ss_cold_rlow is 30.6 dB against a 32 dB budget, the input capacitance at ff_cold is 93.7 fF against 85 fF, and the noise at ss_hot is 3.78 nV/rtHz against 3.6 nV/rtHz. Closing them belongs to the corner work, ahead of the layout, which will cost about 10 % of bandwidth.
+Every binding row is met on the schematic, but four budgets of the plan are not. The gain at ss_cold_rlow is 30.6 dB against a 32 dB budget, the bandwidth at ss_hot is 1.91 GHz against 2.0 GHz, the input capacitance at ff_cold is 93.7 fF against 85 fF, and the noise at ss_hot is 3.78 nV/rtHz against 3.6 nV/rtHz. The bandwidth margin at ss_hot (6 %) is smaller than the 10 % that the layout is expected to cost, so the bandwidth row can fail once the cascade is extracted. Closing these budgets belongs to the corner work, ahead of the layout.
 
 ![PRBS7 eye at tt](doc/eye_tt.png)
 
