@@ -2,8 +2,6 @@
 
 import sys
 
-import numpy as np
-
 from fustap import eye
 from fustap.prbs import UI
 

@@ -1,11 +1,11 @@
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from commands import assert_rejected, run_module
 from fustap import eye
 from fustap.prbs import EDGE, PERIOD_BITS, T_START, T_STOP, UI, prbs7, write_include
 
@@ -47,9 +47,7 @@ def write_record(path, time, value, name="v(outp)-v(outn)"):
 
 
 def run_command(path):
-    return subprocess.run(
-        [sys.executable, "-m", "fustap.eye", str(path)], cwd=ROOT, capture_output=True, text=True
-    )
+    return run_module("fustap.eye", path)
 
 
 @pytest.mark.parametrize("latency_ui", [0.0, 0.45, 1.3])
@@ -166,22 +164,11 @@ GARBLED = [
 
 @pytest.mark.parametrize("name", GARBLED)
 def test_garbled_file_fails(name):
-    path = CASES / name
-    with pytest.raises(ValueError):
-        eye.measure_file(path)
-    result = run_command(path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert result.stderr
+    assert_rejected(eye, CASES / name)
 
 
 def test_missing_file_fails(tmp_path):
-    path = tmp_path / "eye_missing.txt"
-    with pytest.raises(ValueError):
-        eye.measure_file(path)
-    result = run_command(path)
-    assert result.returncode != 0
-    assert result.stdout == ""
+    assert_rejected(eye, tmp_path / "eye_missing.txt")
 
 
 def test_record_short_of_window_fails(tmp_path):

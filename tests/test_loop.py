@@ -1,11 +1,11 @@
 import math
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from commands import assert_rejected, run_module
 from fustap import loop
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,9 +26,7 @@ def write_sweep(path, gain, frequency=FREQUENCY):
 
 
 def run_command(path):
-    return subprocess.run(
-        [sys.executable, "-m", "fustap.loop", str(path)], cwd=ROOT, capture_output=True, text=True
-    )
+    return run_module("fustap.loop", path)
 
 
 def test_one_pole():
@@ -118,22 +116,11 @@ GARBLED = [
 
 @pytest.mark.parametrize("name", GARBLED)
 def test_garbled_file_fails(name):
-    path = CASES / name
-    with pytest.raises(ValueError):
-        loop.measure_file(path)
-    result = run_command(path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert result.stderr
+    assert_rejected(loop, CASES / name)
 
 
 def test_missing_file_fails(tmp_path):
-    path = tmp_path / "loop_missing.txt"
-    with pytest.raises(ValueError):
-        loop.measure_file(path)
-    result = run_command(path)
-    assert result.returncode != 0
-    assert result.stdout == ""
+    assert_rejected(loop, tmp_path / "loop_missing.txt")
 
 
 def test_ngspice_one_pole(tmp_path):
