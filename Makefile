@@ -3,8 +3,12 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 EYE_RUN := build/signoff/fustap.sim.eye/spec/eye/tt
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := cascade offset_loop
+GDS := $(LAYOUTS:%=build/gds/%.gds)
 
-.PHONY: all setup eye test pytest signoff sweep devices prbs clean
+.PHONY: all setup eye gds test pytest signoff sweep devices prbs clean
 
 all: eye
 
@@ -17,13 +21,21 @@ eye: benches/prbs7.inc
 	$(SIGNOFF) sim signoff/fustap.toml eye --corner tt
 	$(PYTHON) -m fustap.plots eye $(EYE_RUN)/eye.txt doc/eye_tt.png
 
+# drawn blocks, from their Magic scripts; Magic leaves rhigh without EXTBlock and nSD, which the fix adds
+gds: $(GDS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds/$*
+	cd build/gds/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl < /dev/null
+	$(PYTHON_EXE) layout/resistor_layers.py build/gds/$*/$*.gds $@
+
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # SIGNOFF OPEN passes (every failure is on the pending list), FAIL and ERROR stop the build
-signoff:
+signoff: gds
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \

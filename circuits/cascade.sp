@@ -1,5 +1,5 @@
 * fustap tapered gain cascade
-.subckt cascade inp inn o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n vbn vdd vss
+.subckt cascade inp inn o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n fg2p fg2n fg4p fg4n fg6p fg6n vbn vdd vss
 
 * seven stages tapered by h = 1.2 at 11.2 uA/um (gm/Id 12 at tt), Vdrop 0.27 V
 * every stage inverts, so the gate on the n side drives the p output
@@ -38,8 +38,9 @@ xcn3a o2p o3p cap_cmim w=2.29u l=2.29u
 xcn3b o2n o3n cap_cmim w=2.29u l=2.29u
 
 * feedback pair from stage 3 back onto stage 2, loop gain 1.2
-xf2a o2p o3p f2 vss sg13_lv_nmos w=7u l=0.13u ng=7
-xf2b o2n o3n f2 vss sg13_lv_nmos w=7u l=0.13u ng=7
+* its gates are ports, joined to o3p and o3n one level up so a bench can open the loop
+xf2a o2p fg2p f2 vss sg13_lv_nmos w=7u l=0.13u ng=7
+xf2b o2n fg2n f2 vss sg13_lv_nmos w=7u l=0.13u ng=7
 xtf2 f2 vbn vss vss sg13_lv_nmos w=28u l=0.5u ng=7
 
 * stage 4
@@ -61,8 +62,8 @@ xcn5a o4p o5p cap_cmim w=1.91u l=1.91u
 xcn5b o4n o5n cap_cmim w=1.91u l=1.91u
 
 * feedback pair from stage 5 back onto stage 4
-xf4a o4p o5p f4 vss sg13_lv_nmos w=5u l=0.13u ng=5
-xf4b o4n o5n f4 vss sg13_lv_nmos w=5u l=0.13u ng=5
+xf4a o4p fg4p f4 vss sg13_lv_nmos w=5u l=0.13u ng=5
+xf4b o4n fg4n f4 vss sg13_lv_nmos w=5u l=0.13u ng=5
 xtf4 f4 vbn vss vss sg13_lv_nmos w=20u l=0.5u ng=5
 
 * stage 6
@@ -84,8 +85,8 @@ xcn7a o6p o7p cap_cmim w=1.59u l=1.59u
 xcn7b o6n o7n cap_cmim w=1.59u l=1.59u
 
 * feedback pair from stage 7 back onto stage 6
-xf6a o6p o7p f6 vss sg13_lv_nmos w=3.5u l=0.13u ng=7
-xf6b o6n o7n f6 vss sg13_lv_nmos w=3.5u l=0.13u ng=7
+xf6a o6p fg6p f6 vss sg13_lv_nmos w=3.5u l=0.13u ng=7
+xf6b o6n fg6n f6 vss sg13_lv_nmos w=3.5u l=0.13u ng=7
 xtf6 f6 vbn vss vss sg13_lv_nmos w=12u l=0.5u ng=3
 
 .ends cascade

@@ -1,46 +1,71 @@
 * fustap top level
 .subckt fustap inp inn outp outn iref vdd vss
-xcore inp inn outp outn o7p o7n o7p o7n iref vdd vss fustap_core
+xcore inp inn outp outn o3p o3n o3p o3n o5p o5n o5p o5n o7p o7n o7p o7n o7p o7n iref vdd vss fustap_core
 .ends fustap
 
-* the offset loop's sense inputs are ports here so the loop bench can inject in series with them
-.subckt fustap_core inp inn outp outn o7p o7n senp senn iref vdd vss
-xcascade inp inn o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n vbn vdd vss cascade
+* every loop is opened here at a pair of ports so a bench can inject in series:
+* the gates of the three feedback pairs and the sense inputs of the offset loop
+.subckt fustap_core inp inn outp outn o3p o3n fg2p fg2n o5p o5n fg4p fg4n o7p o7n fg6p fg6n senp senn iref vdd vss
+xcascade inp inn o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n fg2p fg2n fg4p fg4n fg6p fg6n vbn vdd vss cascade
 xoffset senp senn o1p o1n vbn vdd vss offset_loop
 xbias iref vbn vdd vss bias_tree
 xcml o7p o7n outp outn vbn vdd vss cml_output
 xwires_cascade inp inn o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n vss wires_cascade
-xwires_route inp inn o1p o1n o7p o7n outp outn vss wires_route
+xwires_route inp inn o1p o1n o7p o7n outp outn fg2p fg2n fg4p fg4n fg6p fg6n senp senn vss wires_route
 .ends fustap_core
 
 * estimated wire loads inside the cascade cell, removed once the cascade is drawn and extracted
+* p-n coupling counts twice in differential mode, gate-to-drain coupling of stage 1 by its gain
 .subckt wires_cascade inp inn o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n vss
 cinp inp vss 3f
 cinn inn vss 3f
+cin inp inn 0.3f
+cg1a inp o1n 0.2f
+cg1b inn o1p 0.2f
 co1p o1p vss 3f
 co1n o1n vss 3f
+co1 o1p o1n 1f
 co2p o2p vss 5f
 co2n o2n vss 5f
+co2 o2p o2n 1f
 co3p o3p vss 5f
 co3n o3n vss 5f
+co3 o3p o3n 1f
 co4p o4p vss 5f
 co4n o4n vss 5f
+co4 o4p o4n 1f
 co5p o5p vss 5f
 co5n o5n vss 5f
+co5 o5p o5n 1f
 co6p o6p vss 5f
 co6n o6n vss 5f
+co6 o6p o6n 1f
 co7p o7p vss 3f
 co7n o7n vss 3f
+co7 o7p o7n 0.5f
 .ends wires_cascade
 
 * estimated routes between blocks, kept until the top-level routing is extracted
-.subckt wires_route inp inn o1p o1n o7p o7n outp outn vss
-cinp inp vss 7f
-cinn inn vss 7f
+* the straps that close the feedback pairs and the offset loop's sense lines sit on the open side of each break
+.subckt wires_route inp inn o1p o1n o7p o7n outp outn fg2p fg2n fg4p fg4n fg6p fg6n senp senn vss
+cinp inp vss 5f
+cinn inn vss 5f
+cin inp inn 0.3f
 co1p o1p vss 4f
 co1n o1n vss 4f
+co1 o1p o1n 0.5f
 co7p o7p vss 4f
 co7n o7n vss 4f
+co7 o7p o7n 0.5f
 coutp outp vss 10f
 coutn outn vss 10f
+cout outp outn 1f
+cfg2p fg2p vss 1f
+cfg2n fg2n vss 1f
+cfg4p fg4p vss 1f
+cfg4n fg4n vss 1f
+cfg6p fg6p vss 1f
+cfg6n fg6n vss 1f
+csenp senp vss 1f
+csenn senn vss 1f
 .ends wires_route
