@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := cascade offset_loop
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 
-.PHONY: all setup eye gds test pytest signoff sweep devices prbs clean
+.PHONY: all setup eye gds pictures test pytest signoff sweep devices prbs clean
 
 all: eye
 
@@ -28,6 +28,10 @@ build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds/$*
 	cd build/gds/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl < /dev/null
 	$(PYTHON_EXE) layout/resistor_layers.py build/gds/$*/$*.gds $@
+
+# plan views of the drawn blocks for the docs
+pictures: $(GDS)
+	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/picture.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 test: pytest signoff
 
