@@ -1,10 +1,10 @@
 * fustap bias tree
 .subckt bias_tree iref vbn vdd vss
 
-* reference device, one unit of 4 fingers (100 uA at tt)
+* reference device, one unit of four 12u/0.5u fingers (100 uA at tt)
 * rshift drops about 0.15 V so the reference sits nearer the tails' VDS and the mirror ratio nearer the finger count
 xrshift iref dref vss rsil w=0.5u l=104u
-xmref dref iref vss vss sg13_lv_nmos w=16u l=0.5u ng=4
+xmref dref iref vss vss sg13_lv_nmos w=48u l=0.5u ng=4
 
 * vbn filter against tail switching noise, the tail gates add several pF more
 xrfilt iref vbn vss rhigh w=0.5u l=18.4u

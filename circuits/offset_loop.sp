@@ -10,14 +10,15 @@ xrbn hn fn vss rhigh w=0.5u l=360u
 xcf fp fn cap_cmim w=47u l=47u
 
 * Gm pair, the device whose gate follows senp drains on fbp so the loop is negative
-xg1 fbp fp g1 vss sg13_lv_nmos w=16u l=0.3u ng=8
-xg2 fbn fn g2 vss sg13_lv_nmos w=16u l=0.3u ng=8
+* wide enough for a loop gain of 6 at ss_cold_rlow, where the stage 1 load is lowest
+xg1 fbp fp g1 vss sg13_lv_nmos w=32u l=0.3u ng=16
+xg2 fbn fn g2 vss sg13_lv_nmos w=32u l=0.3u ng=16
 
-* degeneration sets the loop gain near 10 and the range past 4 sigma of stage 1 offset
-xrdeg g1 g2 vss rsil w=0.5u l=14.3u
+* light degeneration, the range still passes 4 sigma of stage 1 offset
+xrdeg g1 g2 vss rsil w=0.5u l=4u
 
 * two tails of 4 units, 100 uA each
-xt1 g1 vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4
-xt2 g2 vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4
+xt1 g1 vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=4
+xt2 g2 vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=4
 
 .ends offset_loop

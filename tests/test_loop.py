@@ -1,5 +1,6 @@
 import math
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -131,3 +132,87 @@ def test_ngspice_one_pole(tmp_path):
     margin, unity = loop.measure_file(tmp_path / "loop.txt")
     assert margin == pytest.approx(95.7, abs=0.3)
     assert unity == pytest.approx(488e3, rel=0.01)
+
+
+# local loops of the active-feedback pairs
+
+PAIR_FREQUENCY = np.logspace(7, 11, 4 * 40 + 1)
+PAIR_POLE = 2e9
+
+
+def pair_loop(dc_gain):
+    return dc_gain / (1 + 1j * PAIR_FREQUENCY / PAIR_POLE) ** 2
+
+
+def test_local_two_equal_poles():
+    # |T| = 1 where 1 + (f/fp)^2 = 1.5, the phase there is -2 atan(sqrt(0.5))
+    expected = 180 - 2 * math.degrees(math.atan(math.sqrt(0.5)))
+    margin, unity = loop.local_margin(PAIR_FREQUENCY, pair_loop(1.5))
+    assert expected == pytest.approx(109.47, abs=0.01)
+    assert margin == pytest.approx(expected, abs=0.3)
+    assert unity == pytest.approx(PAIR_POLE * math.sqrt(0.5), rel=0.01)
+
+
+def test_local_below_unity_is_stable():
+    margin, unity = loop.local_margin(PAIR_FREQUENCY, pair_loop(0.8))
+    assert margin == 180
+    assert unity is None
+
+
+@pytest.mark.parametrize("dc_gain", [-1.5, -0.8])
+def test_local_positive_feedback_is_negative(dc_gain):
+    margin, _ = loop.local_margin(PAIR_FREQUENCY, pair_loop(dc_gain))
+    assert margin < 0
+
+
+def test_local_gain_above_one_throughout():
+    margin, _ = loop.local_margin(PAIR_FREQUENCY, pair_loop(1e6))
+    assert margin == -180
+
+
+@pytest.mark.parametrize("order", [(1.5, 3.0), (3.0, 1.5)])
+def test_local_least_margin_either_order(tmp_path, order):
+    paths = []
+    for index, dc_gain in enumerate(order):
+        path = tmp_path / f"pair{index}.txt"
+        write_sweep(path, pair_loop(dc_gain), PAIR_FREQUENCY)
+        paths.append((f"pair{index}", path))
+    figures, least = loop.measure_local(paths)
+
+    # a larger loop gain crosses later with more phase, so T = 3 has the smaller margin
+    margins = {name: margin for name, margin, _, _ in figures}
+    assert least == pytest.approx(min(margins.values()))
+    assert least == pytest.approx(180 - 2 * math.degrees(math.atan(math.sqrt(2))), abs=0.3)
+    assert margins[f"pair{order.index(1.5)}"] == pytest.approx(109.47, abs=0.3)
+
+
+def test_local_command(tmp_path):
+    first, second = tmp_path / "pair2.txt", tmp_path / "pair4.txt"
+    write_sweep(first, pair_loop(1.5), PAIR_FREQUENCY)
+    write_sweep(second, pair_loop(-1.5), PAIR_FREQUENCY)
+    result = subprocess.run([sys.executable, "-m", "fustap.loop", "--local", f"pair2={first}",
+                             f"pair4={second}"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in result.stdout.splitlines()}
+    assert figures["pair2_phase_margin_deg"] == pytest.approx(109.47, abs=0.3)
+    assert figures["pair2_low_frequency_gain"] == pytest.approx(1.5, rel=0.01)
+    assert figures["pair4_low_frequency_gain"] == pytest.approx(-1.5, rel=0.01)
+    assert figures["pair4_phase_margin_deg"] < 0
+    assert figures["phase_margin_deg"] == figures["pair4_phase_margin_deg"]
+
+
+@pytest.mark.parametrize("arguments", [[], ["pair2"], ["=x.txt"], ["pair2="]])
+def test_local_command_bad_arguments(arguments):
+    result = subprocess.run([sys.executable, "-m", "fustap.loop", "--local", *arguments], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_local_command_one_file_missing(tmp_path):
+    first = tmp_path / "pair2.txt"
+    write_sweep(first, pair_loop(1.5), PAIR_FREQUENCY)
+    result = subprocess.run([sys.executable, "-m", "fustap.loop", "--local", f"pair2={first}",
+                             f"pair4={tmp_path / 'missing.txt'}"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
