@@ -19,19 +19,19 @@ proc pin {name layer x y} { at $x $y; label $name c $layer; port make }
 
 # rows and tracks
 set xc 11.79
-set ytail 3.1
-set yrdeg 6.3
-set yg1 7.15
-set yg2 7.8
-set ygm 9.7
-set yfbp 11.5
-set yfbn 12.1
-set yfp 12.7
-set yfn 13.3
-set ybody 31.0
-set yhead 52.95
+set ytail 7.1
+set yrdeg 14.3
+set yg1 15.15
+set yg2 15.8
+set ygm 18.7
+set yfbp 21.5
+set yfbn 22.1
+set yfp 22.7
+set yfn 23.3
+set ybody 41.0
+set yhead 62.95
 set xcap 26.5
-set ycap 9.0
+set ycap 17.0
 
 # rhigh bodies, 11 strips of 32.73 um a side, interleaved p n n p p n n p ... p n
 set pitch 0.98
@@ -68,21 +68,21 @@ foreach {i y} [list 20 $yfp 21 $yfn] {
 set halves {g1 -6.33 -1 g2 -2.11 -1 g2 2.11 1 g1 6.33 1}
 foreach {name dx side} $halves {
     set x [expr {$xc + $dx}]
-    device sg13_lv_nmos $name$side [expr {$x - 1.51}] [expr {$ygm - 1.275}] w 2 l 0.3 nf 4 topc 1 botc 0 viagate 0 conn_gates 1
+    device sg13_lv_nmos $name$side [expr {$x - 1.51}] [expr {$ygm - 2.275}] w 4 l 0.3 nf 4 topc 1 botc 0 viagate 0 conn_gates 1
     # gate bar out past the outer source
     set xgate [expr {$x + 2.11 * $side}]
-    rect m1 [expr {min($xgate, $x + 1.2 * $side)}] [expr {$ygm + 1.045}] [expr {max($xgate, $x + 1.2 * $side)}] [expr {$ygm + 1.205}]
-    via {m1 via1} $xgate [expr {$ygm + 1.125}]
+    rect m1 [expr {min($xgate, $x + 1.2 * $side)}] [expr {$ygm + 2.045}] [expr {max($xgate, $x + 1.2 * $side)}] [expr {$ygm + 2.205}]
+    via {m1 via1} $xgate [expr {$ygm + 2.125}]
 }
 
 # dummies at the row ends, every terminal on vss
 foreach {name dx} {dummy1 -9.87 dummy2 9.87} {
     set x [expr {$xc + $dx}]
-    device sg13_lv_nmos $name [expr {$x - 0.83}] [expr {$ygm - 1.275}] w 2 l 0.3 nf 2 topc 1 botc 0 viagate 0 conn_gates 1
-    rect m1 [expr {$x - 0.83}] [expr {$ygm + 0.7}] [expr {$x + 0.83}] [expr {$ygm + 1.205}]
-    vwire m1 $x [expr {$ygm - 1.65}] [expr {$ygm - 0.9}]
-    vwire m2 $x 0.1 [expr {$ygm - 1.35}]
-    via via1 $x [expr {$ygm - 1.5}]
+    device sg13_lv_nmos $name [expr {$x - 0.83}] [expr {$ygm - 2.275}] w 4 l 0.3 nf 2 topc 1 botc 0 viagate 0 conn_gates 1
+    rect m1 [expr {$x - 0.83}] [expr {$ygm + 1.7}] [expr {$x + 0.83}] [expr {$ygm + 2.205}]
+    vwire m1 $x [expr {$ygm - 2.65}] [expr {$ygm - 1.9}]
+    vwire m2 $x 0.1 [expr {$ygm - 2.35}]
+    via via1 $x [expr {$ygm - 2.5}]
     via via1 $x 0.25
 }
 
@@ -90,7 +90,7 @@ proc gates {name y} {
     foreach {half dx side} $::halves {
         if {$half ne $name} continue
         set x [expr {$::xc + $dx + 2.11 * $side}]
-        vwire m2 $x [expr {$::ygm + 1.0}] [expr {$y + 0.15}]
+        vwire m2 $x [expr {$::ygm + 2.0}] [expr {$y + 0.15}]
         via via2 $x $y
     }
 }
@@ -99,7 +99,7 @@ proc drains {name y} {
         if {$half ne $name} continue
         foreach finger {-0.68 0.68} {
             set x [expr {$::xc + $dx + $finger}]
-            vwire m2 $x [expr {$::ygm + 0.8}] [expr {$y + 0.15}]
+            vwire m2 $x [expr {$::ygm + 1.8}] [expr {$y + 0.15}]
             via via2 $x $y
         }
     }
@@ -109,7 +109,7 @@ proc sources {name y} {
         if {$half ne $name} continue
         foreach finger {-1.36 0 1.36} {
             set x [expr {$::xc + $dx + $finger}]
-            vwire m1 $x [expr {$y - 0.15}] [expr {$::ygm - 0.9}]
+            vwire m1 $x [expr {$y - 0.15}] [expr {$::ygm - 1.9}]
             via m2 $x $y 0.4
             via {via1 via2} $x $y
         }
@@ -137,12 +137,12 @@ hwire m3 $yg2 [expr {$xc - 3.62}] [expr {$xc + 7.15}]
 hwire m3 $yg1 [expr {$xc - 7.85}] [expr {$xc + 7.85}]
 
 # degeneration rsil between the source tracks
-at [expr {$xc - 7.85}] [expr {$yrdeg - 0.25}]
-magic::gencell sg13g2::rsil rdeg w 0.5 l 14.3 bar 0 guard 0
+at [expr {$xc + 2.45}] [expr {$yrdeg - 0.25}]
+magic::gencell sg13g2::rsil rdeg w 0.5 l 4 bar 0 guard 0
 select cell rdeg
 clockwise 90
 select clear
-foreach {x y} [list [expr {$xc - 7.7}] $yg1 [expr {$xc + 7.0}] $yg2] {
+foreach {x y} [list [expr {$xc + 2.6}] $yg1 [expr {$xc + 7.0}] $yg2] {
     vwire m2 $x [expr {$yrdeg - 0.18}] [expr {$y + 0.15}]
     via via2 $x $y
 }
@@ -150,21 +150,21 @@ foreach {x y} [list [expr {$xc - 7.7}] $yg1 [expr {$xc + 7.0}] $yg2] {
 # tails side by side, drains up to the source tracks, sources down to the tap
 foreach {name dx y} [list t1 -2.51 $yg1 t2 2.51 $yg2] {
     set x [expr {$xc + $dx}]
-    device sg13_lv_nmos $name [expr {$x - 1.91}] [expr {$ytail - 2.275}] w 4 l 0.5 nf 4 topc 0 botc 1 viagate 0 conn_gates 1
+    device sg13_lv_nmos $name [expr {$x - 1.91}] [expr {$ytail - 6.275}] w 12 l 0.5 nf 4 topc 0 botc 1 viagate 0 conn_gates 1
     foreach finger {-0.88 0.88} {
-        vwire m2 [expr {$x + $finger}] [expr {$ytail + 1.9}] $y
+        vwire m2 [expr {$x + $finger}] [expr {$ytail + 5.9}] $y
         # wide enough to close the notch against a gm source via on the same track
         rect m2 [expr {$x + $finger - 0.4}] [expr {$y - 0.2}] [expr {$x + $finger + 0.4}] [expr {$y + 0.2}]
         via via2 [expr {$x + $finger}] $y
     }
     foreach finger {-1.76 0 1.76} {
-        vwire m2 [expr {$x + $finger}] 0.1 [expr {$ytail - 1.7}]
+        vwire m2 [expr {$x + $finger}] 0.1 [expr {$ytail - 5.7}]
         via via1 [expr {$x + $finger}] 0.25
     }
 }
 
 # vbn, the tail gate bars joined
-rect m1 0.2 [expr {$ytail - 2.245}] [expr {$xc + 0.91}] [expr {$ytail - 2.045}]
+rect m1 0.2 [expr {$ytail - 6.245}] [expr {$xc + 0.91}] [expr {$ytail - 6.045}]
 
 # substrate tap
 rect psd 0.2 0.0 [expr {$xc + 10.9}] 0.5
@@ -191,7 +191,7 @@ pin senp m1 [strip 0] [expr {$yhead + 3.98}]
 pin senn m1 [strip 1] [expr {$yhead + 3.98}]
 pin fbp m3 0.5 $yfbp
 pin fbn m3 0.5 $yfbn
-pin vbn m1 0.5 [expr {$ytail - 2.145}]
+pin vbn m1 0.5 [expr {$ytail - 6.145}]
 rect m3 0.2 4.5 1.2 5.1
 pin vdd m3 0.7 4.8
 pin vss m1 0.5 0.25
