@@ -25,11 +25,11 @@ set yg1 15.15
 set yg2 15.8
 set ygm 18.7
 set yfbp 21.5
-set yfbn 22.1
-set yfp 22.7
-set yfn 23.3
-set ybody 41.0
-set yhead 62.95
+set yfbn 22.5
+set yfp 23.5
+set yfn 24.5
+set ybody 42.6
+set yhead 64.55
 set xcap 26.5
 set ycap 17.0
 
