@@ -3,7 +3,8 @@
 
 * seven stages tapered by h = 1.2 at 14.5 uA/um, Vdrop 0.26 V at tt
 * every stage inverts, so the gate on the n side drives the p output
-* tails are 12u/0.5u unit fingers of 25 uA, wide for a low VDSAT at ss_hot, so ratios are finger counts
+* tails are 12u/0.5u unit fingers of 25 uA, wide for a low VDSAT at ss_hot; the ratios are finger counts,
+* but their higher VDS puts the tails at 0.93 (ss_cold_rlow) to 1.27 (ff_cold) of them
 * loads are rsil at 7 ohm per square of 0.5 um plus 12.5 ohm of heads
 * each stage carries cross-coupled neutralisation from each input to the output in phase with it,
 * 0.95 of Cgd at cap wcs counting the Cgd of the feedback devices on stages 3, 5 and 7

@@ -28,3 +28,19 @@ Tail currents away from the finger ratio
 ----------------------------------------
 
 An operating-point run of the whole amplifier showed the stage 1 tail at 0.90 of its finger ratio to the reference at ss_cold_rlow and at 1.14 at ff_cold. The unit tail device (four 4 um by 0.5 um fingers for 100 uA) loses about 13 % of its current between a VDS of 0.35 V and 0.15 V at tt, and the tails sit between 0.2 V and 0.48 V over the corners while the reference device sits near 0.25 V to 0.35 V. The 1.5 kOhm rsil in series with the reference device's drain lowers its VDS toward the tails', but the error at the cold corners remains. This is open for the corner work. It costs gain at ss_cold_rlow, where the gain row holds with 0.6 dB to spare.
+
+Bandwidth margin at the slow hot corner
+---------------------------------------
+
+With ss_hot at cap_cmim bcs and the p-n coupling in the wire-load estimates, the ac bench gave 1.81 GHz at ss_hot against the 2.0 GHz that the schematic must hold before drawing, with 30.6 dB at ss_cold_rlow. At ss_hot seven of twelve tails also sat below their saturation voltage. Three recorded attempts fell short before the margin was met. All runs are single-corner ac benches on the schematic.
+
+#. A reference law of T^0.5 instead of PTAT put every tail in saturation at ss_hot and raised the gain at ss_cold_rlow to 31.7 dB, but the bandwidth at ss_hot fell to 1.69 GHz. The lower current there lowers the feedback pairs' loop gain, which carries the bandwidth.
+#. Stage currents 1.3 times higher at the same widths, with the loads shortened to hold Vdrop, gave 1.73 GHz at 31.4 dB. With the feedback pairs also 1.3 times larger it gave 1.98 GHz but only 28.6 dB at ss_cold_rlow, and 1.6 times the current gave 2.00 GHz at 27.9 dB. The higher current density lowers gm/Id about as fast as it shortens the stage poles, so current alone does not move the trade between gain and bandwidth.
+#. Neutralisation raised to 0.92 of Cgd at cap wcs and a 400 ohm, 0.75 mA output stage each gained about 1.5 %. A stage 1 widened to 50 um reached 1.98 GHz but gave 105.7 fF of input capacitance at ff_cold, over the 100 fF row.
+
+The margin was met by giving every tail and the reference device a 12 um by 0.5 um unit finger. The lower VDSAT lets a steeper reference law of T^0.65 keep every tail in saturation at ss_hot, and the steeper law keeps more current, and loop gain, at ss_hot. With stage 6 on 2 um fingers, the stage 1 load 3 % shorter and the feedback pairs 1.2 times larger, the schematic gives 2.01 GHz at ss_hot with the input common mode 50 mV low and 30.3 dB at ss_cold_rlow. Neutralisation adds little bandwidth here (about 2 % from 0.55 to 0.92 of Cgd), so it is set by the over-neutralisation bound alone.
+
+Offset loop gain at ss_cold_rlow
+--------------------------------
+
+The shorter stage 1 load of the bandwidth work lowered the offset loop gain at ss_cold_rlow to 4.6 (13.3 dB in the loop bench), and the residual offset of 50 samples there reached -3.04 mV (3 sigma) against 3 mV. A Gm pair of 20 um with 125 uA tails reached -2.71 mV but needed a further 3 % off the stage 1 load for its DC current, which cost 0.3 dB of gain at ss_cold_rlow. The Gm devices became 32 um by 0.3 um with 4 um of degeneration at the same 100 uA, which gives a loop gain of 6.4 there and -2.36 mV.
