@@ -1,7 +1,7 @@
 * fustap tapered gain cascade
 .subckt cascade inp inn o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n fg2p fg2n fg4p fg4n fg6p fg6n vbn vdd vss
 
-* seven stages tapered by h = 1.2 at 14.5 uA/um, Vdrop 0.26 V at tt
+* seven stages tapered by h = 1.2, 14.5 uA/um and Vdrop 0.26 V at the finger ratio
 * every stage inverts, so the gate on the n side drives the p output
 * tails are 12u/0.5u unit fingers of 25 uA, wide for a low VDSAT at ss_hot; the ratios are finger counts,
 * but their higher VDS puts the tails at 0.93 (ss_cold_rlow) to 1.27 (ff_cold) of them

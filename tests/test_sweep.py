@@ -64,27 +64,39 @@ def test_pair_is_symmetric_in_its_poles():
 
 # reference law
 
-def test_reference_law_ptat(data):
-    ptat = np.array(True)
-    assert sweep.reference_ratio(data, "tt", ptat) == pytest.approx(1.0)
-    assert sweep.reference_ratio(data, "ss_hot", ptat) == pytest.approx(0.89, abs=0.02)
-    assert sweep.reference_ratio(data, "ss_cold_rlow", ptat) == pytest.approx(1.16, abs=0.03)
+@pytest.mark.parametrize("exponent, expected", [(0.0, 1.0), (0.65, 1.1522), (1.0, 1.2432)])
+def test_tail_ratio_at_100_c(data, exponent, expected):
+    # the bench reference is 0.1 V * (T / 300.15 K)^0.65, 0.1152 V at 100 C
+    rsil = devices.rsil(data, "ss_hot")["factor"]
+    assert sweep.reference_ratio(data, "ss_hot", exponent) * rsil == pytest.approx(expected, abs=2e-4)
+    assert sweep.vdrop_at(data, "ss_hot", 0.26, exponent) == pytest.approx(0.26 * expected, abs=1e-4)
 
 
-def test_reference_law_fixed_voltage(data):
-    fixed = np.array(False)
-    assert sweep.reference_ratio(data, "ss_hot", fixed) == pytest.approx(0.72, abs=0.02)
-    assert sweep.reference_ratio(data, "ss_cold_rlow", fixed) == pytest.approx(1.27, abs=0.03)
+def test_reference_laws_at_the_corners(data):
+    assert sweep.reference_ratio(data, "tt", 0.65) == pytest.approx(1.0)
+    assert sweep.reference_ratio(data, "ss_hot", sweep.LAWS["ptat_rsil"]) == pytest.approx(0.89, abs=0.02)
+    assert sweep.reference_ratio(data, "ss_hot", sweep.LAWS["t065_rsil"]) == pytest.approx(0.83, abs=0.02)
+    assert sweep.reference_ratio(data, "ss_hot", sweep.LAWS["fixed_rsil"]) == pytest.approx(0.72, abs=0.02)
+    assert sweep.reference_ratio(data, "ss_cold_rlow", sweep.LAWS["ptat_rsil"]) == pytest.approx(1.14, abs=0.02)
+    assert sweep.reference_ratio(data, "ss_cold_rlow", sweep.LAWS["t065_rsil"]) == pytest.approx(1.18, abs=0.02)
+    assert sweep.reference_ratio(data, "ss_cold_rlow", sweep.LAWS["fixed_rsil"]) == pytest.approx(1.26, abs=0.02)
 
 
 def test_reference_law_against_file(data):
     rsil = {corner: data["corners"][corner]["rsil"]["r_ohm"] for corner in devices.CORNERS}
     for corner in devices.CORNERS:
         kelvin = data["corners"][corner]["temp_c"] + 273.15
-        expected = kelvin / 300.15 * rsil["tt"] / rsil[corner]
-        assert sweep.reference_ratio(data, corner, np.array(True)) == pytest.approx(expected, rel=1e-9)
-        assert sweep.reference_ratio(data, corner, np.array(False)) == pytest.approx(
-            rsil["tt"] / rsil[corner], rel=1e-9)
+        for exponent in sweep.LAWS.values():
+            expected = (kelvin / 300.15) ** exponent * rsil["tt"] / rsil[corner]
+            assert sweep.reference_ratio(data, corner, exponent) == pytest.approx(expected, rel=1e-9)
+
+
+def test_law_names():
+    assert sweep.law_name(0.65) == "t065_rsil"
+    assert sweep.law_name(np.float64(1.0)) == "ptat_rsil"
+    assert sweep.law_name(0.0) == "fixed_rsil"
+    with pytest.raises(ValueError, match="unknown reference law"):
+        sweep.named_point(["7", "1.2", "14.5", "0.26", "1.0", "ptat"])
 
 
 # input capacitance
@@ -92,21 +104,78 @@ def test_reference_law_against_file(data):
 @pytest.mark.parametrize("gain", [0.0, 1.7, 3.0, 10.0])
 def test_full_neutralisation(gain):
     cgg, cgd = 60e-15, 15e-15
-    value = sweep.input_capacitance(cgg, cgd, gain, cgd, wire=0.0)
+    value = sweep.input_capacitance(cgg, cgd, gain, cgd, wire=0.0, gate_drain=0.0)
     assert value == pytest.approx((cgg - cgd) + 2 * cgd, rel=1e-12)
 
 
 def test_miller_without_neutralisation():
-    value = sweep.input_capacitance(60e-15, 15e-15, 3.0, 0.0, wire=10e-15)
+    value = sweep.input_capacitance(60e-15, 15e-15, 3.0, 0.0, wire=10e-15, gate_drain=0.0)
     assert value == pytest.approx(60e-15 + 3 * 15e-15 + 10e-15)
 
 
+def test_gate_drain_wire_is_miller_multiplied():
+    bare = sweep.input_capacitance(60e-15, 15e-15, 3.0, 0.0, wire=0.0, gate_drain=0.0)
+    wired = sweep.input_capacitance(60e-15, 15e-15, 3.0, 0.0, wire=0.0, gate_drain=0.2e-15)
+    assert wired - bare == pytest.approx(0.8e-15, rel=1e-9)
+
+
+def test_input_wire_counts_coupling_twice():
+    # 3 fF + 5 fF to ground and 0.3 fF + 0.3 fF from inp to inn in the netlist's estimate
+    assert sweep.wire_load(*sweep.INPUT_WIRE) == pytest.approx(9.2e-15)
+    assert sweep.wire_load(5e-15, 1e-15) == pytest.approx(7e-15)
+
+
+def test_stage_wires_follow_the_netlist_estimate():
+    # o1 and o7 carry route loads, o3, o5 and o7 the feedback straps, o7 the sense line
+    expected = [10e-15, 7e-15, 8e-15, 7e-15, 8e-15, 7e-15, 11e-15]
+    assert sweep.stage_wires(7) == pytest.approx(expected)
+    assert sweep.stage_wires(4) == pytest.approx([10e-15, 7e-15, 8e-15, 9e-15])
+
+
+def test_neutralisation_counts_the_feedback_device():
+    # 0.95 of Cgd at cap wcs, of which a feedback device's Cgd across the same nodes is part
+    assert sweep.drawn_neutralisation(10e-15, 0.0, 1.1) == pytest.approx(9.5e-15 / 1.1)
+    assert sweep.drawn_neutralisation(10e-15, 2e-15, 1.1) == pytest.approx(7.5e-15 / 1.1)
+
+
+def test_neutralisation_reaches_its_ratio_at_cap_wcs(data):
+    ones = np.ones(1)
+    design = sweep.size(data, 7, 1.2 * ones, 14.5e-6 * ones, 0.26 * ones, 1.0 * ones, 0.65 * ones)
+    cgd = devices.nmos_at_density(data, "tt", 14.5e-6)["cgd"]
+    cap_wcs = sweep.cap_wcs_factor(data)
+    assert cap_wcs == pytest.approx(1.1, abs=0.01)
+    for i in range(7):
+        total = design["neutralisation"][i][0] * cap_wcs + cgd * design["across"][i][0]
+        assert total == pytest.approx(0.95 * cgd * design["width"][i][0], rel=1e-9)
+    assert [i + 1 for i in range(7) if design["across"][i][0] > 0] == [3, 5, 7]
+    assert design["across"][2][0] == design["feedback_width"][1][0]
+
+
+def test_offset_gm_drains_load_stage_1_alone(data, monkeypatch):
+    ones = np.ones(1)
+    design = sweep.size(data, 7, 1.2 * ones, 14.5e-6 * ones, 0.26 * ones, 1.0 * ones, 0.65 * ones)
+    before = sweep.analyse(data, "ss_hot", design, 7, 0.26 * ones, 0.65 * ones)["capacitance"]
+    measured = devices.at_current
+
+    def heavier(data, corner, device, current):
+        figures = measured(data, corner, device, current)
+        if device == "offset_gm":
+            figures["cdd"] = figures["cdd"] + 10e-15
+        return figures
+
+    monkeypatch.setattr(devices, "at_current", heavier)
+    after = sweep.analyse(data, "ss_hot", design, 7, 0.26 * ones, 0.65 * ones)["capacitance"]
+    assert after[0] - before[0] == pytest.approx(10e-15, rel=1e-9)
+    for i in range(1, 7):
+        assert after[i] == pytest.approx(before[i], rel=1e-12)
+
+
 def test_first_stage_meets_capacitance_target(data):
-    density = devices.density_at_gm_over_id(data, "tt", np.array([10.0, 13.0]))
-    width = sweep.first_stage_width(data, density, np.array([0.25, 0.25]), np.array([True, True]))
-    design = sweep.size(data, 5, np.array([1.5, 1.5]), np.array([10.0, 13.0]),
-                        np.array([0.25, 0.25]), np.array([0.0, 0.0]), np.array([True, True]))
-    result = sweep.analyse(data, "ff_cold", design, 5, np.array([0.25, 0.25]), np.array([True, True]))
+    density = np.array([10e-6, 16e-6])
+    vdrop, exponent = np.array([0.25, 0.25]), np.array([0.65, 1.0])
+    width = sweep.first_stage_width(data, density, vdrop, exponent)
+    design = sweep.size(data, 5, np.array([1.5, 1.5]), density, vdrop, np.array([0.0, 0.0]), exponent)
+    result = sweep.analyse(data, "ff_cold", design, 5, vdrop, exponent)
     assert result["cin"] == pytest.approx([85e-15, 85e-15], rel=1e-3)
     assert np.all(width > 10.0)
 
@@ -116,15 +185,15 @@ def test_first_stage_meets_capacitance_target(data):
 def test_loop_gain_at_tt_is_the_swept_one(data):
     loop_gain = np.array([0.0, 0.6, 1.0, 1.8])
     ones = np.ones_like(loop_gain)
-    design = sweep.size(data, 7, 1.4 * ones, 11.0 * ones, 0.26 * ones, loop_gain, ones > 0)
-    result = sweep.analyse(data, "tt", design, 7, 0.26 * ones, ones > 0)
+    design = sweep.size(data, 7, 1.4 * ones, 14.5e-6 * ones, 0.26 * ones, loop_gain, 0.65 * ones)
+    result = sweep.analyse(data, "tt", design, 7, 0.26 * ones, 0.65 * ones)
     for a, _ in sweep.feedback_pairs(7):
         assert result["loop_gain"][a] == pytest.approx(loop_gain, abs=1e-9)
 
 
 def test_loads_sit_at_vdrop(data):
     ones = np.ones(1)
-    design = sweep.size(data, 6, 1.6 * ones, 11.0 * ones, 0.25 * ones, 1.2 * ones, ones > 0)
+    design = sweep.size(data, 6, 1.6 * ones, 12e-6 * ones, 0.25 * ones, 1.2 * ones, 0.65 * ones)
     extra = [sweep.OFFSET_GM_TAIL] + [current[0] for current in design["feedback_tail"][1:]]
     for i in range(6):
         drop = (design["tail"][i][0] + extra[i]) / 2 * design["resistance"][i][0]
@@ -137,10 +206,36 @@ def test_feedback_pairs():
     assert sweep.feedback_pairs(7) == [(2, 3), (4, 5), (6, 7)]
 
 
-def test_headroom_takes_the_worse_stage():
-    # stage 1 is set by the low input common mode, the others by vdd minus Vdrop
-    assert sweep.headroom(0.20, 0.60) == pytest.approx(0.18)
-    assert sweep.headroom(0.32, 0.60) == pytest.approx(0.16)
+def test_tail_margins():
+    # stage 1 under 0.78 V of input common mode, the other tails under 1.08 V - Vdrop
+    margins = sweep.tail_margins(0.30, 0.60, 0.62, 0.65, 0.45, 0.10)
+    assert margins["stage_1"] == pytest.approx(0.08)
+    assert margins["stages_and_feedback"] == pytest.approx(0.06)
+    assert margins["output_stage"] == pytest.approx(0.03)
+    assert margins["offset_gm"] == pytest.approx(0.23)
+    assert sweep.headroom(margins) == pytest.approx(0.03)
+
+
+def test_headroom_takes_the_worst_tail_in_both_orders():
+    stage_1_worst = sweep.tail_margins(0.20, 0.70, 0.60, 0.60, 0.45, 0.10)
+    output_worst = sweep.tail_margins(0.20, 0.60, 0.60, 0.70, 0.45, 0.10)
+    assert sweep.headroom(stage_1_worst) == pytest.approx(-0.02)
+    assert sweep.headroom(output_worst) == pytest.approx(0.08)
+    vector = sweep.tail_margins(0.20, np.array([0.70, 0.60]), 0.60, np.array([0.60, 0.70]), 0.45, 0.10)
+    assert sweep.headroom(vector) == pytest.approx([-0.02, 0.08])
+
+
+def test_headroom_fails_at_ss_hot_alone(data):
+    # PTAT raises Vdrop by 24 % at 100 C and leaves the tails under vdd - Vdrop below VDSAT
+    # at ss_hot, while ss_cold_rlow keeps its margin and T^0.65 keeps both
+    point = {"stage_count": 7, "taper": 1.4, "density": 10e-6, "vdrop": 0.26, "loop_gain": 1.0}
+    ptat = sweep.evaluate_point(data, dict(point, exponent=1.0))
+    power = sweep.evaluate_point(data, dict(point, exponent=0.65))
+    assert ptat["headroom_ss_hot"][0] < -0.01
+    assert ptat["headroom_ss_cold_rlow"][0] > 0.01
+    missed = sweep.missed_targets(ptat, 0)
+    assert "headroom_ss_hot" in missed and "headroom_ss_cold_rlow" not in missed
+    assert power["headroom_ss_hot"][0] > 0.0 and power["headroom_ss_cold_rlow"][0] > 0.0
 
 
 # choice of point
@@ -175,7 +270,7 @@ def test_choose_least_miss_when_nothing_passes():
 
 
 def test_shortfall_scores_relative_misses():
-    values = {name: np.array([limit, limit]) for name, (_, limit) in sweep.TARGETS.items()}
+    values = {name: np.array([limit, limit]) for name, (_, limit, _) in sweep.TARGETS.items()}
     values["gm1_ss_hot"] = np.array([6e-3, 4.5e-3])
     values["peaking"] = np.array([0.75, 0.5])
     values["valid"] = np.array([True, True])
@@ -184,7 +279,39 @@ def test_shortfall_scores_relative_misses():
     assert sweep.missed_targets(values, 1) == ["gm1_ss_hot"]
 
 
+def test_shortfall_scores_headroom_against_its_scale():
+    # headroom is judged against zero, so a miss is taken over 0.1 V
+    values = {name: np.array([limit, limit]) for name, (_, limit, _) in sweep.TARGETS.items()}
+    values["headroom_ss_hot"] = np.array([-0.02, 0.02])
+    values["headroom_ss_cold_rlow"] = np.array([0.0, -0.05])
+    values["valid"] = np.array([True, True])
+    assert sweep.shortfall(values) == pytest.approx([0.2, 0.5])
+    assert sweep.missed_targets(values, 0) == ["headroom_ss_hot"]
+    assert sweep.missed_targets(values, 1) == ["headroom_ss_cold_rlow"]
+
+
+def test_sweep_rows_match_single_points(data, monkeypatch):
+    # a small grid split into uneven chunks must give the same figures as evaluate_point
+    monkeypatch.setattr(sweep, "STAGE_COUNTS", (5, 7))
+    monkeypatch.setattr(sweep, "TAPERS", np.array([1.2, 1.5]))
+    monkeypatch.setattr(sweep, "DENSITIES", np.array([10e-6, 14.5e-6]))
+    monkeypatch.setattr(sweep, "VDROPS", np.array([0.26]))
+    monkeypatch.setattr(sweep, "LOOP_GAINS", np.array([0.0, 1.0]))
+    monkeypatch.setattr(sweep, "CHUNK", 5)
+    table = sweep.sweep(data)
+    assert len(table["stages"]) == 2 * 2 * 2 * 2 * len(sweep.LAWS)
+    for index in (0, 7, 29, len(table["stages"]) - 1):
+        single = sweep.evaluate_point(data, sweep.point(table, index))
+        for name in ("bandwidth_ss_hot", "gain_ss_cold_rlow", "headroom_ss_hot", "shortfall"):
+            assert single[name][0] == pytest.approx(table[name][index], rel=1e-9)
+
+
 def test_sweep_needs_device_data(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(devices, "DATA_PATH", tmp_path / "devices.json")
     assert sweep.main([]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def test_sweep_refuses_an_unknown_law(capsys):
+    assert sweep.main(["--point", "7", "1.2", "14.5", "0.26", "1.0", "ptat"]) == 1
+    assert "unknown reference law" in capsys.readouterr().err
