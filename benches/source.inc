@@ -1,5 +1,7 @@
 * 50 ohm per side at vdd - 0.25 V, moved by vcm_offset across the input window
 * the bench drives the differential signal on node dp, and vsensep and vsensen carry the pin currents
+* route loads at their estimate
+.param route_load=1
 vcm cm 0 {vdd-0.25+vcm_offset}
 ep tp cm dp 0 0.5
 en tn cm dp 0 -0.5

@@ -47,25 +47,26 @@ co7 o7p o7n 0.5f
 
 * estimated routes between blocks, kept until the top-level routing is extracted
 * the straps that close the feedback pairs and the offset loop's sense lines sit on the open side of each break
+* route_load scales every estimate, for a case with the routes doubled
 .subckt wires_route inp inn o1p o1n o7p o7n outp outn fg2p fg2n fg4p fg4n fg6p fg6n senp senn vss
-cinp inp vss 5f
-cinn inn vss 5f
-cin inp inn 0.3f
-co1p o1p vss 4f
-co1n o1n vss 4f
-co1 o1p o1n 0.5f
-co7p o7p vss 4f
-co7n o7n vss 4f
-co7 o7p o7n 0.5f
-coutp outp vss 10f
-coutn outn vss 10f
-cout outp outn 1f
-cfg2p fg2p vss 1f
-cfg2n fg2n vss 1f
-cfg4p fg4p vss 1f
-cfg4n fg4n vss 1f
-cfg6p fg6p vss 1f
-cfg6n fg6n vss 1f
-csenp senp vss 1f
-csenn senn vss 1f
+cinp inp vss {5e-15*route_load}
+cinn inn vss {5e-15*route_load}
+cin inp inn {0.3e-15*route_load}
+co1p o1p vss {4e-15*route_load}
+co1n o1n vss {4e-15*route_load}
+co1 o1p o1n {0.5e-15*route_load}
+co7p o7p vss {4e-15*route_load}
+co7n o7n vss {4e-15*route_load}
+co7 o7p o7n {0.5e-15*route_load}
+coutp outp vss {10e-15*route_load}
+coutn outn vss {10e-15*route_load}
+cout outp outn {1e-15*route_load}
+cfg2p fg2p vss {1e-15*route_load}
+cfg2n fg2n vss {1e-15*route_load}
+cfg4p fg4p vss {1e-15*route_load}
+cfg4n fg4n vss {1e-15*route_load}
+cfg6p fg6p vss {1e-15*route_load}
+cfg6n fg6n vss {1e-15*route_load}
+csenp senp vss {1e-15*route_load}
+csenn senn vss {1e-15*route_load}
 .ends wires_route
