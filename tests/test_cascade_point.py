@@ -21,8 +21,8 @@ MISSED_CHOICE = ("the sweep chooses N = 7, h = 1.2, 13.5 uA/um, Vdrop 0.24 V, T 
                  "netlist's T^0.65 point (shortfall 0.301, 1.88 GHz, -14 mV at the stage 1 tail at ss_cold_rlow, "
                  "gm1 5.41 mS and 3.61 nV/rtHz at ss_hot)")
 WIDER_STAGE_1 = ("stage 1 is 44 um, while the 85 fF input capacitance budget at ff_cold allows "
-                 "40.9 um at 14.5 uA/um (the model gives 91.7 fF at 44 um, the ngspice input_cap "
-                 "bench 92.4 fF), so every stage and its tail are about 8 % larger than the sweep sizes them")
+                 "40.9 um at 14.5 uA/um (the model gives 91.3 fF at 44 um, the schematic "
+                 "92.4 fF), so every stage and its tail are about 8 % larger than the sweep sizes them")
 
 
 def netlist(cell="cascade"):
@@ -122,7 +122,9 @@ def resistance_and_current(data, index):
 
 @pytest.mark.parametrize("index", [
     pytest.param(1, marks=pytest.mark.xfail(strict=True, reason=(
-        "23.9 um of rsil is 339.7 ohm in the kit, 3.6 % under 2 Vdrop / (1.275 mA + 0.2 mA)"))),
+        "23.9 um of rsil is 339.7 ohm in the kit, 3.6 % under 2 Vdrop / (1.275 mA + 0.2 mA), "
+        "because the stage 1 load was shortened by 3 % for bandwidth on the schematic "
+        "(Design failures, Bandwidth margin at the slow hot corner)"))),
     2, 3, 4, 5, 6, 7])
 def test_loads_follow_the_rounded_currents(data, index):
     # R = 2 Vdrop / (tail + feedback tail or offset Gm), the kit's rsil with its heads
