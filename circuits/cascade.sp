@@ -5,14 +5,14 @@
 * every stage inverts, so the gate on the n side drives the p output
 * tails are 12u/0.5u unit fingers of 25 uA, wide for a low VDSAT at ss_hot; the ratios are finger counts,
 * but their higher VDS puts the tails at 0.93 (ss_cold_rlow) to 1.27 (ff_cold) of them
-* loads are rsil at 7 ohm per square of 0.5 um plus 12.5 ohm of heads
+* loads are rsil at 6.73 ohm per square of 0.5 um plus 18 ohm of heads
 * each stage carries cross-coupled neutralisation from each input to the output in phase with it,
-* 0.95 of Cgd at cap wcs counting the Cgd of the feedback devices on stages 3, 5 and 7
+* 0.95 of the operating-point Cgd at ss_cold (cap wcs), counting the feedback devices on stages 3, 5 and 7
 
 * stage 1, width set by the input capacitance limit
 xm1a o1n inp s1 vss sg13_lv_nmos w=44u l=0.13u ng=22
 xm1b o1p inn s1 vss sg13_lv_nmos w=44u l=0.13u ng=22
-* 347 ohm, carries 637.5 uA of the pair and 100 uA of offset Gm
+* 340 ohm, carries 637.5 uA of the pair and 100 uA of offset Gm, 3 % short of the rule for bandwidth
 xr1a vdd o1n vss rsil w=0.5u l=23.90u
 xr1b vdd o1p vss rsil w=0.5u l=23.90u
 xt1 s1 vbn vss vss sg13_lv_nmos w=612u l=0.5u ng=51
@@ -22,7 +22,7 @@ xcn1b inn o1n cap_cmim w=3.15u l=3.15u
 * stage 2
 xm2a o2n o1p s2 vss sg13_lv_nmos w=36u l=0.13u ng=18
 xm2b o2p o1n s2 vss sg13_lv_nmos w=36u l=0.13u ng=18
-* 417 ohm, pair and feedback pair current
+* 407 ohm, pair and feedback pair current
 xr2a vdd o2n vss rsil w=0.5u l=28.92u
 xr2b vdd o2p vss rsil w=0.5u l=28.92u
 xt2 s2 vbn vss vss sg13_lv_nmos w=516u l=0.5u ng=43

@@ -5,7 +5,7 @@
 xm1 outn inp s vss sg13_lv_nmos w=20u l=0.13u ng=10
 xm2 outp inn s vss sg13_lv_nmos w=20u l=0.13u ng=10
 
-* 400 ohm x 0.75 mA gives 0.3 V per side, 600 mVpp differential, with the pole into 50 fF above 4 GHz at tt
+* 391 ohm x 0.75 mA gives 0.29 V per side, about 590 mVpp differential, with the pole into 50 fF above 4 GHz at tt
 xr1 vdd outn vss rsil w=0.5u l=27.7u
 xr2 vdd outp vss rsil w=0.5u l=27.7u
 
