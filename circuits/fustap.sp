@@ -10,40 +10,8 @@ xcascade inp inn o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n fg2p fg
 xoffset senp senn o1p o1n vbn vdd vss offset_loop
 xbias iref vbn vdd vss bias_tree
 xcml o7p o7n outp outn vbn vdd vss cml_output
-xwires_cascade inp inn o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n vss wires_cascade
 xwires_route inp inn o1p o1n o7p o7n outp outn fg2p fg2n fg4p fg4n fg6p fg6n senp senn vss wires_route
 .ends fustap_core
-
-* estimated wire loads inside the cascade cell, removed once the cascade is drawn and extracted
-* p-n coupling counts twice in differential mode, gate-to-drain coupling of stage 1 by its gain
-.subckt wires_cascade inp inn o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n vss
-cinp inp vss 3f
-cinn inn vss 3f
-cin inp inn 0.3f
-cg1a inp o1n 0.2f
-cg1b inn o1p 0.2f
-co1p o1p vss 3f
-co1n o1n vss 3f
-co1 o1p o1n 1f
-co2p o2p vss 5f
-co2n o2n vss 5f
-co2 o2p o2n 1f
-co3p o3p vss 5f
-co3n o3n vss 5f
-co3 o3p o3n 1f
-co4p o4p vss 5f
-co4n o4n vss 5f
-co4 o4p o4n 1f
-co5p o5p vss 5f
-co5n o5n vss 5f
-co5 o5p o5n 1f
-co6p o6p vss 5f
-co6n o6n vss 5f
-co6 o6p o6n 1f
-co7p o7p vss 3f
-co7n o7n vss 3f
-co7 o7p o7n 0.5f
-.ends wires_cascade
 
 * estimated routes between blocks, kept until the top-level routing is extracted
 * the straps that close the feedback pairs and the offset loop's sense lines sit on the open side of each break
