@@ -22,8 +22,8 @@ let feedback4_mv = (@n.xdut.xcore.xcascade.xtf4.nsg13_lv_nmos[vds]-@n.xdut.xcore
 let feedback6_mv = (@n.xdut.xcore.xcascade.xtf6.nsg13_lv_nmos[vds]-@n.xdut.xcore.xcascade.xtf6.nsg13_lv_nmos[vdss])*1e3
 let cml_mv = (@n.xdut.xcore.xcml.xt.nsg13_lv_nmos[vds]-@n.xdut.xcore.xcml.xt.nsg13_lv_nmos[vdss])*1e3
 let offset_gm_mv = (@n.xdut.xcore.xoffset.xt1.nsg13_lv_nmos[vds]-@n.xdut.xcore.xoffset.xt1.nsg13_lv_nmos[vdss])*1e3
-* stage 1 tail current over its finger ratio to the reference device (51 to 4)
-let stage1_ratio = @n.xdut.xcore.xcascade.xt1.nsg13_lv_nmos[ids]/(12.75*@n.xdut.xcore.xbias.xmref.nsg13_lv_nmos[ids])
+* stage 1 tail current over its finger ratio to the reference device (44 to 4)
+let stage1_ratio = @n.xdut.xcore.xcascade.xt1.nsg13_lv_nmos[ids]/(11*@n.xdut.xcore.xbias.xmref.nsg13_lv_nmos[ids])
 let least_mv = stage1_mv
 foreach tail stage2_mv stage3_mv stage4_mv stage5_mv stage6_mv stage7_mv feedback2_mv feedback4_mv feedback6_mv cml_mv offset_gm_mv
   if $tail < least_mv

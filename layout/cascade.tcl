@@ -1,46 +1,46 @@
 # pair sizes: total width, length and fingers of each device
-set pair(1)   {44 0.13 22}
-set pair(2)   {36 0.13 18}
-set pair(3)   {30 0.13 15}
-set pair(4)   {26 0.13 13}
-set pair(5)   {22 0.13 11}
-set pair(6)   {18 0.13 9}
-set pair(7)   {15 0.13 15}
-set pair(f2)  {8 0.13 8}
-set pair(f4)  {6 0.13 6}
-set pair(f6)  {4 0.13 8}
+set pair(1)  {40 0.13 20}
+set pair(2)  {36 0.13 18}
+set pair(3)  {30 0.13 15}
+set pair(4)  {26 0.13 13}
+set pair(5)  {22 0.13 11}
+set pair(6)  {18 0.13 9}
+set pair(7)  {16 0.13 8}
+set pair(f2) {9 0.13 9}
+set pair(f4) {7 0.13 4}
+set pair(f6) {4 0.13 2}
 
 # tail sizes: total width, length and fingers
-set tail(1)   {612 0.5 51}
-set tail(2)   {516 0.5 43}
-set tail(3)   {420 0.5 35}
-set tail(4)   {360 0.5 30}
-set tail(5)   {300 0.5 25}
-set tail(6)   {252 0.5 21}
-set tail(7)   {204 0.5 17}
-set tail(f2)  {96 0.5 8}
-set tail(f4)  {72 0.5 6}
-set tail(f6)  {48 0.5 4}
+set tail(1)  {528 0.5 44}
+set tail(2)  {516 0.5 43}
+set tail(3)  {420 0.5 35}
+set tail(4)  {360 0.5 30}
+set tail(5)  {300 0.5 25}
+set tail(6)  {252 0.5 21}
+set tail(7)  {204 0.5 17}
+set tail(f2) {108 0.5 9}
+set tail(f4) {84 0.5 7}
+set tail(f6) {48 0.5 4}
 
 # tail row dummies: two fingers of the stage 1 tail's unit
 set tail(dummy) [list [expr {2.0 * [lindex $tail(1) 0] / [lindex $tail(1) 2]}] [lindex $tail(1) 1] 2]
 
 # rsil load length, width 0.5
-set load(1) 23.90
-set load(2) 28.92
+set load(1) 25.20
+set load(2) 28.34
 set load(3) 42.85
-set load(4) 41.32
-set load(5) 60.89
+set load(4) 40.17
+set load(5) 59.70
 set load(6) 60.89
 set load(7) 89.00
 
 # neutralisation cap side
-set side(1) 3.15
+set side(1) 3.01
 set side(2) 2.86
-set side(3) 2.19
+set side(3) 2.14
 set side(4) 2.43
-set side(5) 1.87
-set side(6) 2.03
+set side(5) 1.78
+set side(6) 2.04
 set side(7) 1.54
 
 # pair devices: gate, drain
@@ -279,7 +279,6 @@ set y_feedback_n [expr {$y_bridge_f + $bridge + $widest_f + 0.35}]
 set y_feedback_p [expr {$y_feedback_n + $pitch}]
 set y_gate_b [expr {$y_feedback_p + 1.2}]
 set y_gate_a [expr {$y_gate_b + $pitch}]
-set y_shield [expr {$y_gate_a + 0.9}]
 
 # columns as narrow as their pairs, the tail row centred under them
 set columns_width 0
@@ -313,7 +312,7 @@ foreach column $columns {
     if {$stage == 1} {
         set in_p inp
         set in_n inn
-        set y_bridge [expr {$y_shield + 0.9}]
+        set y_bridge $y_gate_a
         set x_input $left
     } else {
         set in_p o[expr {$stage - 1}]p
@@ -477,14 +476,12 @@ foreach key [array names taps] {
     hline metal2 [lindex $xs 0] [lindex $xs end] $y
 }
 
-# supplies and the input shield
+# supplies
 # the rail is a whole number of contact pitches long, so its end contacts keep their enclosure
 rect ptapc 0.3 [expr {$y_rail - 0.2}] [expr {0.6 + 0.34 * floor(($cell_right - 0.9) / 0.34)}] [expr {$y_rail + 0.2}]
 hline metal2 0.5 [expr {$cell_right - 0.5}] $y_tail_vss 0.3
 hline metal2 0.5 [expr {$cell_right - 0.5}] $y_vbn 0.3
 hline metal2 0.5 [expr {$cell_right - 0.5}] $y_vdd 0.3
-hline metal2 [expr {$x_input + 0.3}] [expr {[lindex $levels(1) end] + 1.5}] $y_shield 0.3
-drop [expr {$x_input + 0.3}] $y_tail_vss $y_shield
 pin vss metal1 1.0 $y_rail
 pin vbn metal2 1.0 $y_vbn
 pin vdd metal2 1.0 $y_vdd
