@@ -14,7 +14,7 @@ TAPERS = np.round(np.arange(1.2, 2.5001, 0.1), 2)
 DENSITIES = np.round(np.arange(8.0, 24.001, 0.5), 1) * 1e-6
 VDROPS = np.round(np.arange(0.20, 0.3201, 0.01), 3)
 LOOP_GAINS = np.array([0.0, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8])
-LAWS = {"t065_rsil": 0.65, "ptat_rsil": 1.0, "fixed_rsil": 0.0}
+LAWS = {"t04_rsil": 0.4, "ptat_rsil": 1.0, "fixed_rsil": 0.0}
 CHUNK = 8192
 
 # circuit around the cascade
@@ -24,7 +24,7 @@ SOURCE_RESISTANCE = 50.0
 NEUTRALISATION_RATIO = 0.95
 TAIL_UNIT = 25e-6
 OFFSET_GM_TAIL = 0.2e-3
-CML_INPUT_WIDTH_UM = 20.0
+CML_INPUT_WIDTH_UM = 24.0
 CML_TAIL = 0.75e-3
 CML_LOAD = 400.0
 OUTPUT_LOAD = 40e-15

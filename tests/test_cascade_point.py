@@ -9,20 +9,21 @@ from fustap import devices, sweep
 ROOT = Path(__file__).resolve().parents[1]
 
 # the point that circuits/cascade.sp is drawn from
-POINT = {"stage_count": 7, "taper": 1.2, "density": 14.5e-6, "vdrop": 0.26, "loop_gain": 1.0,
-         "exponent": 0.65}
+POINT = {"stage_count": 7, "taper": 1.2, "density": 14.5e-6, "vdrop": 0.26, "loop_gain": 1.2,
+         "exponent": 0.4}
 
 # every tail and the reference device are built from this finger
 FINGER_W_UM = 12.0
 FINGER_L_UM = 0.5
 
-MISSED_CHOICE = ("the sweep chooses N = 7, h = 1.2, 13.5 uA/um, Vdrop 0.24 V, T = 0.8 and PTAT over rsil "
-                 "(shortfall 0.235, 1.77 GHz at ss_hot, -4 mV of tail headroom at ss_cold_rlow) over the "
-                 "netlist's T^0.65 point (shortfall 0.301, 1.88 GHz, -14 mV at the stage 1 tail at ss_cold_rlow, "
-                 "gm1 5.41 mS and 3.61 nV/rtHz at ss_hot)")
-WIDER_STAGE_1 = ("stage 1 is 44 um, while the 85 fF input capacitance budget at ff_cold allows "
-                 "40.9 um at 14.5 uA/um (the model gives 91.3 fF at 44 um, the schematic "
-                 "92.4 fF), so every stage and its tail are about 8 % larger than the sweep sizes them")
+MISSED_CHOICE = ("the sweep chooses N = 7, h = 1.2, 13 uA/um, Vdrop 0.26 V, T = 1.2 and PTAT over rsil "
+                 "(shortfall 0.172, 1.96 GHz at ss_hot, -1 mV of tail headroom) over the netlist's T^0.4 "
+                 "point (shortfall 0.427, 1.92 GHz, -16 mV at the stage 1 tail at ss_cold_rlow, "
+                 "3.75 nV/rtHz at ss_hot); the sweep takes every tail at its finger ratio, while the "
+                 "level shift of the bias tree puts the tails at 1.20 of it at ss_hot and 0.97 at ss_cold_rlow")
+LATER_STAGES_WIDER = ("stage 1 was cut from 44 um to 40 um for the input capacitance after extraction, and "
+                      "stages 2 to 7 kept the widths and tails drawn for 44 um, so they are 6 to 17 % larger "
+                      "than the sweep sizes them behind a 40 um stage 1")
 
 
 def netlist(cell="cascade"):
@@ -74,7 +75,7 @@ def test_stage_count():
     assert len(stages) == POINT["stage_count"]
 
 
-@pytest.mark.xfail(strict=True, reason=WIDER_STAGE_1)
+@pytest.mark.xfail(strict=True, reason=LATER_STAGES_WIDER)
 def test_pair_widths_within_a_finger(design):
     sizes = netlist()
     for index, width in enumerate(design["width"], start=1):
@@ -82,7 +83,7 @@ def test_pair_widths_within_a_finger(design):
         assert sizes[f"xm{index}b"]["w"] == sizes[f"xm{index}a"]["w"]
 
 
-@pytest.mark.xfail(strict=True, reason=WIDER_STAGE_1)
+@pytest.mark.xfail(strict=True, reason=LATER_STAGES_WIDER)
 def test_stage_tails_within_a_unit(design):
     sizes = netlist()
     for index, tail in enumerate(design["tail"], start=1):
@@ -122,10 +123,14 @@ def resistance_and_current(data, index):
 
 @pytest.mark.parametrize("index", [
     pytest.param(1, marks=pytest.mark.xfail(strict=True, reason=(
-        "23.9 um of rsil is 339.7 ohm in the kit, 3.6 % under 2 Vdrop / (1.275 mA + 0.2 mA), "
-        "because the stage 1 load was shortened by 3 % for bandwidth on the schematic "
-        "(Design failures, Bandwidth margin at the slow hot corner)"))),
-    2, 3, 4, 5, 6, 7])
+        "25.2 um of rsil is 357 ohm in the kit, 11 % under 2 Vdrop / (1.1 mA + 0.2 mA), "
+        "because the stage 1 load was shortened for the headroom of stage 2's tail at ss_hot "
+        "(Design failures, Bandwidth after extraction)"))),
+    2, 3, 4,
+    pytest.param(5, marks=pytest.mark.xfail(strict=True, reason=(
+        "59.7 um of rsil is 821 ohm in the kit, 1.3 % under the rule, because the stage 5 load was "
+        "shortened 2 % for the headroom of stage 6's tail at ss_hot"))),
+    6, 7])
 def test_loads_follow_the_rounded_currents(data, index):
     # R = 2 Vdrop / (tail + feedback tail or offset Gm), the kit's rsil with its heads
     resistance, current = resistance_and_current(data, index)

@@ -64,21 +64,21 @@ def test_pair_is_symmetric_in_its_poles():
 
 # reference law
 
-@pytest.mark.parametrize("exponent, expected", [(0.0, 1.0), (0.65, 1.1522), (1.0, 1.2432)])
+@pytest.mark.parametrize("exponent, expected", [(0.0, 1.0), (0.4, 1.0910), (0.65, 1.1522), (1.0, 1.2432)])
 def test_tail_ratio_at_100_c(data, exponent, expected):
-    # the bench reference is 0.1 V * (T / 300.15 K)^0.65, 0.1152 V at 100 C
+    # the bench reference is 0.1 V * (T / 300.15 K)^0.4, 0.1091 V at 100 C
     rsil = devices.rsil(data, "ss_hot")["factor"]
     assert sweep.reference_ratio(data, "ss_hot", exponent) * rsil == pytest.approx(expected, abs=2e-4)
     assert sweep.vdrop_at(data, "ss_hot", 0.26, exponent) == pytest.approx(0.26 * expected, abs=1e-4)
 
 
 def test_reference_laws_at_the_corners(data):
-    assert sweep.reference_ratio(data, "tt", 0.65) == pytest.approx(1.0)
+    assert sweep.reference_ratio(data, "tt", 0.4) == pytest.approx(1.0)
     assert sweep.reference_ratio(data, "ss_hot", sweep.LAWS["ptat_rsil"]) == pytest.approx(0.89, abs=0.02)
-    assert sweep.reference_ratio(data, "ss_hot", sweep.LAWS["t065_rsil"]) == pytest.approx(0.83, abs=0.02)
+    assert sweep.reference_ratio(data, "ss_hot", sweep.LAWS["t04_rsil"]) == pytest.approx(0.79, abs=0.02)
     assert sweep.reference_ratio(data, "ss_hot", sweep.LAWS["fixed_rsil"]) == pytest.approx(0.72, abs=0.02)
     assert sweep.reference_ratio(data, "ss_cold_rlow", sweep.LAWS["ptat_rsil"]) == pytest.approx(1.14, abs=0.02)
-    assert sweep.reference_ratio(data, "ss_cold_rlow", sweep.LAWS["t065_rsil"]) == pytest.approx(1.18, abs=0.02)
+    assert sweep.reference_ratio(data, "ss_cold_rlow", sweep.LAWS["t04_rsil"]) == pytest.approx(1.21, abs=0.02)
     assert sweep.reference_ratio(data, "ss_cold_rlow", sweep.LAWS["fixed_rsil"]) == pytest.approx(1.26, abs=0.02)
 
 
@@ -92,7 +92,7 @@ def test_reference_law_against_file(data):
 
 
 def test_law_names():
-    assert sweep.law_name(0.65) == "t065_rsil"
+    assert sweep.law_name(0.4) == "t04_rsil"
     assert sweep.law_name(np.float64(1.0)) == "ptat_rsil"
     assert sweep.law_name(0.0) == "fixed_rsil"
     with pytest.raises(ValueError, match="unknown reference law"):
@@ -228,7 +228,7 @@ def test_headroom_takes_the_worst_tail_in_both_orders():
 def test_headroom_fails_at_ss_hot_alone(data):
     # PTAT raises Vdrop by 24 % at 100 C and leaves the tails under vdd - Vdrop below VDSAT
     # at ss_hot, while ss_cold_rlow keeps its margin and T^0.65 keeps both
-    point = {"stage_count": 7, "taper": 1.4, "density": 10e-6, "vdrop": 0.26, "loop_gain": 1.0}
+    point = {"stage_count": 7, "taper": 1.4, "density": 10e-6, "vdrop": 0.27, "loop_gain": 1.0}
     ptat = sweep.evaluate_point(data, dict(point, exponent=1.0))
     power = sweep.evaluate_point(data, dict(point, exponent=0.65))
     assert ptat["headroom_ss_hot"][0] < -0.01
