@@ -10,7 +10,8 @@ xdut inp inn outp outn iref vdd 0 fustap
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.xcore.xoffset.fp) v(xdut.xcore.xoffset.fn)
-tran 2p 103.4n
+* 5 ps steps: on the extracted core at tt the eye moves 0.4 mV from 2 ps steps, at 2.5 times the speed
+tran 5p 103.4n
 
 * offset-loop filter across the measured (second) pattern period
 let vfilt = v(xdut.xcore.xoffset.fp)-v(xdut.xcore.xoffset.fn)
