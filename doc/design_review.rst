@@ -102,7 +102,7 @@ Second reading of the plan
      - Drawing a block would delete the wire load of routes between blocks that no extraction contains, hiding about 7 ps on stage 7.
      - serious
      - The estimated loads are split into wires_cascade (inside the cascade cell, removed when it is drawn) and wires_route (routes between blocks, kept until the top-level routing is extracted).
-     - circuits/fustap.sp; the extracted runs are pending with the layout of the cascade
+     - circuits/fustap.sp; wires_cascade left the top level when the cascade was drawn, and wires_route remains
 
 Found in design
 ---------------
@@ -119,8 +119,8 @@ Found in design
    * - 16
      - The peaking row does not catch a feedback pair whose drains are exchanged. The pair then feeds back positively with a loop gain above 1, its balanced operating point is unstable and the small-signal gain shows a low-pass of 0.47 GHz at 51.7 dB with 0.18 dB of peaking. The eye at tt still has no bit errors, with 0.51 UI of jitter.
      - serious
-     - None to the circuit. The planted fault is held to the row it breaks, bandwidth, and a stability figure that sees a right-half-plane pole is open for the corner work.
-     - the uncrossed_feedback_pair fault fails bandwidth
+     - The feedback pairs' gates became ports of the cascade, joined one level up, so the feedback bench opens each pair in turn with equal and opposite injection and prints its loop gain, the sign of its low-frequency part and its phase margin (negative for a pair that feeds back positively). A project row bounds the least margin at 45 degrees.
+     - feedback_pair_stability at every corner on the extracted core; the uncrossed_feedback_pair fault fails it and bandwidth (two entries)
    * - 17
      - The measured Cgd of sg13_lv_nmos is about 0.25 of Cgg, not 0.47, so stage 1 neutralisation frees less width than planned and gm1 stays near 5 mS at ss_hot.
      - minor
@@ -129,8 +129,8 @@ Found in design
    * - 18
      - PTAT over rsil raises Vdrop to about 0.33 V at ss_hot, where vdd is 1.08 V. The tails of stages 2 to 7, the feedback pairs and the output stage then sit up to 34 mV below their saturation voltage (ac bench operating point at ss_hot), so their currents depend on VDS. The rows still hold there (39.2 dB, 1.91 GHz, 3.78 nV/rtHz).
      - serious
-     - Open for the corner work. The sweep judges headroom at ss_cold_rlow only and must also judge it at ss_hot.
-     - ac bench operating point at ss_hot
+     - Tails of 12 um by 0.5 um fingers (lower VDSAT), a reference law of T^0.4, stage 7 and the feedback pairs on 2 um fingers and a 24 um output pair. The sweep judges headroom at ss_hot and ss_cold_rlow.
+     - tail_headroom in signoff/schematic.toml at every corner and both ends of the input window (least 2.2 mV, stage 1 at ss_cold_rlow with the common mode low)
 
 Review of the built design
 --------------------------
@@ -147,8 +147,8 @@ Review of the built design
    * - 19
      - The bandwidth at ss_hot with the input common mode 50 mV low is 1.90 GHz, 6 % above the row, while the layout is expected to cost about 10 %. Doubling every estimated wire load gives 1.73 GHz. A faster output stage (400 ohm, 0.75 mA) reaches 1.99 GHz but drops the gain at ss_cold_rlow to 29.8 dB.
      - serious
-     - Open for the corner work. The bandwidth at ss_hot must reach 2.0 GHz on the schematic before the cascade is drawn, mainly by narrowing the gain spread over corners (case 21). A bench case with the route loads doubled is to come with it.
-     - bandwidth and bandwidth_input_window at ss_hot; the wire-load case is pending with the layout
+     - The schematic reached 2.01 GHz at ss_hot before drawing (Design failures, Bandwidth margin at the slow hot corner). Extraction then cost 11 % and the design was reworked on the extracted core (Design failures, Bandwidth and input capacitance after extraction). A stretch row runs the routes between blocks at twice their estimate.
+     - bandwidth and bandwidth_input_window at ss_hot on the extracted core; bandwidth_route_doubled (stretch)
    * - 20
      - The input capacitance was not run at the ends of the common-mode window. At ff_cold it is 94.6 fF with the common mode 50 mV high, against 93.7 fF at the centre, which leaves less margin than the 7 fF estimated for the input route.
      - minor
@@ -157,17 +157,97 @@ Review of the built design
    * - 21
      - The tails leave the finger ratio over the corners (0.90 of it for stage 1 at ss_cold_rlow, 1.14 at ff_cold), and at ss_hot 7 of 12 tails sit below their saturation voltage. The gain then spans 33.9 dB at ss_cold to 39.2 dB at ss_hot on the same resistor corner. A longer level-shift resistor (160 um) gains 0.95 dB at ss_cold_rlow and reaches 2.00 GHz at ss_hot but drives the reference device into triode at ss_hot.
      - minor (sets the margin of case 19)
-     - Open for the corner work. The reference device's drain should follow a replica tail node, or the reference law should carry less PTAT slope with lower-VDSAT tails.
-     - ac bench operating point at every corner; gain at ss_cold_rlow and ss_hot
+     - In part. The law carries less slope (T^0.4) with lower-VDSAT tails. The finger-ratio error remains (stage 1 tail at 0.97 of its ratio at ss_cold_rlow, 1.20 at ss_hot, 1.35 at ff_cold) and is set by a longer level shift so that it favours the two binding corners. A replica-tracking reference was not built.
+     - stage1_ratio printed by the tails bench at every corner; gain at ss_cold_rlow and bandwidth at ss_hot
    * - 22
      - The eye bench runs without mismatch. With the worst residual offset of the 50 tt samples applied at ss_cold_rlow, the jitter rises from 0.009 UI to 0.072 UI and the eye height falls from 491 mV to 484 mV. Scaled to the 3-sigma residual at that corner the jitter is estimated near 0.1 UI.
      - minor (stretch row)
-     - Open for the corner and mismatch work. The eye rows are to run with mismatch samples or with an input offset equal to the 3-sigma residual.
-     - ddj at every corner, without mismatch
+     - Rows eye_height_mismatch and ddj_mismatch (stretch) run five fixed-seed mismatch samples at ss_hot and ss_cold_rlow on the extracted core.
+     - eye_height_mismatch and ddj_mismatch
    * - 23
      - The neutralisation capacitors are 0.8 of Cgd in the sweep's device data (VDS 0.5 V), which an AC run at the stage 1 bias shows as 0.65 of the Cgd there (11.8 fF against 18.2 fF). On stages 3, 5 and 7 the Cgd of the feedback devices sits in parallel, and on stage 3 at ss_hot the total reaches 0.995 Cgd, close to over-neutralisation once layout coupling adds to it.
      - minor
-     - The netlist comment states the ratio as it is. The layout must keep o2p to o3p coupling (and its twins) small, and the ratio must count the feedback devices when the sizes are revisited.
-     - input admittance checked from 1 MHz to 40 GHz at every corner in the review (73 fF to 95 fF, no negative capacitance); no standing bench
+     - Every neutralisation capacitor is sized to 0.95 of the main device's operating-point Cgd at ss_cold (cap wcs), counting the Cgd of the feedback device across the same nodes on stages 3, 5 and 7, so it sits near 0.78 at cap bcs. Stage 7's capacitor is at 0.98, the smallest side (1.54 um) that the layout drew without a DRC error. The in-phase and Miller couplings between stages in the layout are 0.2 to 0.8 fF each and nearly cancel.
+     - feedback_stability (peaking) and feedback_pair_stability at every corner on the extracted core
 
 The same review found no latching or hysteresis in the feedback pairs (DC sweeps in both directions at ss_hot and ff_cold, with the offset loop open), no negative input capacitance from 1 MHz to 40 GHz at any corner, no bit errors under an overload of 400 mVpp to 1 Vpp, an offset-loop range of at least 8 sigma of the raw offset, and a residual offset of -2.39 mV to 2.02 mV (3 sigma) at ss_cold_rlow, where the loop gain falls to 6.1. It did not check layout, power-up, supply ripple, power away from tt, or the loop's settling under long runs of equal bits.
+
+Review of the first cut
+-----------------------
+
+A reviewer read the built netlists, benches and results after the first landing, ran single-corner benches in a copy with added capacitors and one added corner, and reported the cases below. Each was checked against an AC deck on the same netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 24
+     - The bandwidth's worst corner was not visited. With cap_cmim at bcs every neutralisation capacitor is 10 % smaller, and at ss, 1.08 V, 100 C and rsil wcs the bandwidth was 1.88 GHz against the 1.91 GHz claimed.
+     - serious
+     - The locked corner ss_hot now takes cap_cmim bcs, and the device data and the sweep use it. The schematic was brought to 2.01 GHz there before drawing.
+     - bandwidth at ss_hot on the extracted core
+   * - 25
+     - The wire-load estimate put every load to ground. Coupling between the p and n lines counts twice in differential mode, about 1.9 % of bandwidth at ss_hot for each 1 fF on every stage output.
+     - serious
+     - The estimates carried p-n and stage 1 gate-to-drain coupling until the cascade was drawn. The extracted cascade showed 2.2 to 3.8 fF of p-n coupling on each stage output, more than the estimate (case 30). The routes between blocks keep their estimate with coupling.
+     - every bench on the extracted cascade and offset loop; bandwidth_route_doubled (stretch)
+   * - 26
+     - The input capacitance is higher at ff and 100 C than at ff_cold, and each 1 fF between inp and inn or from a stage 1 gate to its drain adds 2.0 fF or 3.3 fF.
+     - serious
+     - A project row runs the input capacitance at 0 C and 100 C at every corner. The stage 1 drain lines are drawn on the far side of the gate row. The vss shield between input and drain lines was drawn, measured and removed (case 31). Stage 1 is 40 um after extraction.
+     - input_capacitance_temperature on the extracted core (96.2 fF at ff and 100 C, single run); input_capacitance_input_window
+   * - 27
+     - The ac bench read tail margins by schematic instance name and the eye bench saved the offset loop's inner nets, so both would void once the blocks are extracted.
+     - minor
+     - The tail margins moved to the tails bench in signoff/schematic.toml, a configuration with no layout keys. The offset loop's layout labels fp and fn, and the eye bench reads them from the extracted netlist.
+     - tail_headroom in signoff/schematic.toml; the eye bench's vfilt figures on the extracted offset loop
+   * - 28
+     - The committed eye plot showed an earlier cascade.
+     - minor
+     - doc/eye_tt.png is redrawn by ``make`` from the final design, and its caption in the README names its run.
+     - ``make all``
+
+Found in the corner and layout work
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 29
+     - The extracted devices carry pre_layout=0, for which the kit's model has about 30 % less gate overlap capacitance. Measured that way, the neutralisation sized on the schematic's Cgd is 1.35 of the device Cgd at cap wcs and 1.02 at cap bcs. In the extracted runs more neutralisation still raises the bandwidth, and the peaking stays at or below 0.12 dB.
+     - minor
+     - None. The bound is kept on the schematic's larger Cgd, because the extraction here gives no contact-to-gate coupling inside the devices that the lower overlap leaves out.
+     - feedback_stability and feedback_pair_stability on the extracted core
+   * - 30
+     - The first drawing of the cascade cost 11 % of bandwidth at ss_hot and 11 fF of input capacitance, and missed both rows (1.73 GHz, 103.5 fF at ff_cold).
+     - serious
+     - Three recorded attempts, then a reworked trade between the gain at ss_cold_rlow and the bandwidth at ss_hot (Design failures, Bandwidth and input capacitance after extraction).
+     - bandwidth, bandwidth_input_window, input_capacitance and gain on the extracted core
+   * - 31
+     - The vss shield between the stage 1 input lines and its drain lines cost 1.7 fF on inp and removed only 0.02 fF of inp to o1 coupling, because the drain lines already lie on the far side of the gate row.
+     - minor
+     - Shield removed.
+     - input_capacitance on the extracted core
+   * - 32
+     - The sweep's device data took Cgd as cgdol less cdg, about 25 % low, because PSP's cdg is the drain-side term. This is part of the difference in case 17.
+     - minor
+     - fustap.devices takes Cgd as cgd plus cgdol, which matches an AC run.
+     - tests/test_devices.py; ``make devices``
+   * - 33
+     - The extracted cascade has 579 device instances, one for each finger, and the eye bench at 2 ps steps took about 18 minutes of CPU a run, which put CI far past 30 minutes.
+     - minor
+     - The eye bench runs at 5 ps steps. On the extracted core at tt the eye height moved by 0.4 mV (781.15 mV against 781.51 mV) and the jitter not at all, at 2.5 times the speed.
+     - eye at tt with both steps, run once by hand
+
+No layout of the bias tree or the output stage exists, so their routes and the top-level wiring stay estimates. Power-up and supply ripple were not simulated.

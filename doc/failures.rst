@@ -27,7 +27,7 @@ With the output stage in the sweep's chain, the chosen point became Vdrop 0.27 V
 Tail currents away from the finger ratio
 ----------------------------------------
 
-An operating-point run of the whole amplifier showed the stage 1 tail at 0.90 of its finger ratio to the reference at ss_cold_rlow and at 1.14 at ff_cold. The unit tail device (four 4 um by 0.5 um fingers for 100 uA) loses about 13 % of its current between a VDS of 0.35 V and 0.15 V at tt, and the tails sit between 0.2 V and 0.48 V over the corners while the reference device sits near 0.25 V to 0.35 V. The 1.5 kOhm rsil in series with the reference device's drain lowers its VDS toward the tails', but the error at the cold corners remains. This is open for the corner work. It costs gain at ss_cold_rlow, where the gain row holds with 0.6 dB to spare.
+An operating-point run of the whole amplifier showed the stage 1 tail at 0.90 of its finger ratio to the reference at ss_cold_rlow and at 1.14 at ff_cold. The unit tail device (four 4 um by 0.5 um fingers for 100 uA) loses about 13 % of its current between a VDS of 0.35 V and 0.15 V at tt, and the tails sit between 0.2 V and 0.48 V over the corners while the reference device sits near 0.25 V to 0.35 V. The 1.5 kOhm rsil in series with the reference device's drain lowers its VDS toward the tails', but the error at the cold corners remains. With the 12 um tail finger and the 140 um level shift of the corner work, the tails bench puts the stage 1 tail at 0.97 of its ratio at ss_cold_rlow, 1.20 at ss_hot, 1.22 at tt and 1.35 at ff_cold. The error is now used on purpose (Bandwidth and input capacitance after extraction), and a reference whose drain follows a replica tail node was not built.
 
 Bandwidth margin at the slow hot corner
 ---------------------------------------
@@ -44,3 +44,14 @@ Offset loop gain at ss_cold_rlow
 --------------------------------
 
 The shorter stage 1 load of the bandwidth work lowered the offset loop gain at ss_cold_rlow to 4.6 (13.3 dB in the loop bench), and the residual offset of 50 samples there reached -3.04 mV (3 sigma) against 3 mV. A Gm pair of 20 um with 125 uA tails reached -2.71 mV but needed a further 3 % off the stage 1 load for its DC current, which cost 0.3 dB of gain at ss_cold_rlow. The Gm devices became 32 um by 0.3 um with 4 um of degeneration at the same 100 uA, which gives a loop gain of 6.4 there and -2.36 mV.
+
+Bandwidth and input capacitance after extraction
+------------------------------------------------
+
+The first extracted run of the drawn cascade (with the extracted offset loop) missed two rows at once. The bandwidth at ss_hot fell from 2.01 GHz on the schematic to 1.73 GHz with the input common mode 50 mV low, and the input capacitance at ff_cold rose from 92.2 fF to 103.5 fF (106.3 fF at 100 C with the common mode 50 mV high). The extracted wiring of every stage output was 13 to 16 fF against the 5 to 7 fF of the estimate, the coupling between the p and n lines 2.2 to 3.8 fF against 1 fF, and the input line 9.7 fF against 3.5 fF. Removing every wire capacitor from the extracted netlist gave 1.94 GHz, removing only the p-n coupling gave 1.81 GHz, so the wiring cost 11 % of bandwidth. The attempts below are single-corner ac and input_cap benches on the extracted core.
+
+#. The vss shield between the stage 1 input lines and its drain lines was removed and the stage 1 gates contacted at the level of the gate lines, which shortened the gate straps. The input line fell to 7.3 fF and the input capacitance to 101.8 fF, and the bandwidth was unchanged at 1.74 GHz.
+#. Stage 1 was narrowed from 44 um to 40 um at the same current density and gain, with its load and neutralisation scaled to match. The input capacitance fell to 93.0 fF at ff_cold, but the bandwidth fell to 1.70 GHz, because stage 1's load resistor grew against the unchanged stage 2.
+#. The neutralisation was scaled in the extracted netlist from 0.55 to 1.6 times its size. The bandwidth rose by about 1 % for each 0.15, but the schematic's over-neutralisation bound (0.95 of Cgd at cap wcs) leaves no room. A grounded shield between every p and n line, modelled by moving 70 % of the p-n coupling to ground, gained only 1.4 %.
+
+The rows were met by widening the trade between the gain at ss_cold_rlow and the bandwidth at ss_hot. A longer level shift in the bias tree (140 um of rsil instead of 104 um) lowers the reference device's VDS, so every tail carries more than its finger ratio, most at ss_hot (1.20) and least at ss_cold_rlow (0.97). A reference law of T^0.4 then holds every tail in saturation at ss_hot, which also needed stage 7 and the feedback pairs on 2 um fingers and a 24 um output pair. The freed gain went into larger feedback pairs (9, 7 and 4 tail fingers, loads resized for their current). The extracted core then gives 1.81 GHz at ss_hot with the common mode 50 mV low, 30.2 dB at ss_cold_rlow and 96.2 fF at ff and 100 C. A tail-finger length of 1 um gave a similar trade on the schematic but made the tail row 1.6 times longer than the stage columns, which the layout script does not place.
