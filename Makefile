@@ -18,7 +18,7 @@ setup:
 
 # PRBS7 eye of the whole amplifier at tt and its plot
 eye: benches/prbs7.inc
-	$(SIGNOFF) sim signoff/fustap.toml eye --corner tt
+	$(SIGNOFF) sim signoff/fustap.toml eye --corner tt --samples 0
 	$(PYTHON) -m fustap.plots eye $(EYE_RUN)/eye.txt doc/eye_tt.png
 
 # drawn blocks, from their Magic scripts; Magic leaves rhigh without EXTBlock and nSD, which the fix adds

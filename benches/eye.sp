@@ -9,11 +9,9 @@ xdut inp inn outp outn iref vdd 0 fustap
 
 .control
 set num_threads=1
-* a 1 TOhm shunt on every node lets the operating point of every mismatch sample of the extracted core converge
-option rshunt=1e12
 save v(outp) v(outn) v(xdut.xcore.xoffset.fp) v(xdut.xcore.xoffset.fn)
-* 5 ps steps: on the extracted core at tt the eye moves 0.4 mV from 2 ps steps, at 2.5 times the speed
-tran 5p 103.4n
+* 10 ps steps: on the extracted core at tt the eye moves 0.4 mV from 2 ps steps, at 6 times the speed
+tran 10p 103.4n
 
 * offset-loop filter across the measured (second) pattern period
 let vfilt = v(xdut.xcore.xoffset.fp)-v(xdut.xcore.xoffset.fn)

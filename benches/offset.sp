@@ -8,8 +8,6 @@ xdut inp inn outp outn iref vdd 0 fustap
 
 .control
 set num_threads=1
-* a 1 TOhm shunt on every node lets the operating point of every mismatch sample of the extracted core converge
-option rshunt=1e12
 op
 let vos = v(outp)-v(outn)
 ac lin 1 100e6 100e6

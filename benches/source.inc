@@ -2,6 +2,10 @@
 * the bench drives the differential signal on node dp, and vsensep and vsensen carry the pin currents
 * route loads at their estimate
 .param route_load=1
+
+* a 1 TOhm shunt on every node lets the operating point of the extracted core converge at the cold corners
+.option rshunt=1e12
+
 vcm cm 0 {vdd-0.25+vcm_offset}
 ep tp cm dp 0 0.5
 en tn cm dp 0 -0.5
