@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who reported only faults they could show with a failing case. A second reading of the plan added cases 14 and 15. The design as built departs from the plan (neutralisation on every stage, seven stages at h = 1.2, a 0.6 mA output stage, a lightly degenerated Gm pair, a level-shifted reference device, split wire loads), so it was reviewed again by a reviewer who had only the requirements and the built design. That review, which ran its own ngspice cases on the schematic, gave cases 19 to 23. The table keeps each case, its severity, the fix taken into the design and the test or run that covers it. A run named here is a row of ``signoff run signoff/fustap.toml`` on the schematic unless it says otherwise. Entries marked pending wait for a part that is not built yet and stand in signoff/pending.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who reported only faults they could show with a failing case. A second reading of the plan added cases 14 and 15. The design as built departs from the plan (neutralisation on every stage, seven stages at h = 1.2, a 0.6 mA output stage, a lightly degenerated Gm pair, a level-shifted reference device, split wire loads), so it was reviewed again by a reviewer who had only the requirements and the built design. That review, which ran its own ngspice cases on the schematic, gave cases 19 to 23. The table keeps each case, its severity, the fix taken into the design and the test or run that covers it. A run named here is a row of ``signoff run signoff/fustap.toml``. Figures quoted in cases 1 to 23 are from the schematic of their time, and the rows named as tests now run on the extracted cascade and offset loop, except tail_headroom, which reads the schematic by instance name. Entries marked pending wait for a part that is not built yet and stand in signoff/pending.
 
 Plan review
 -----------
@@ -200,7 +200,7 @@ A reviewer read the built netlists, benches and results after the first landing,
      - The input capacitance is higher at ff and 100 C than at ff_cold, and each 1 fF between inp and inn or from a stage 1 gate to its drain adds 2.0 fF or 3.3 fF.
      - serious
      - A project row runs the input capacitance at 0 C and 100 C at every corner. The stage 1 drain lines are drawn on the far side of the gate row. The vss shield between input and drain lines was drawn, measured and removed (case 31). Stage 1 is 40 um after extraction.
-     - input_capacitance_temperature on the extracted core (96.2 fF at ff and 100 C, single run); input_capacitance_input_window
+     - input_capacitance_temperature on the extracted core (96.2 fF at ff and 100 C in the sign-off run); input_capacitance_input_window
    * - 27
      - The ac bench read tail margins by schematic instance name and the eye bench saved the offset loop's inner nets, so both would void once the blocks are extracted.
      - minor
@@ -247,7 +247,12 @@ Found in the corner and layout work
    * - 33
      - The extracted cascade has 579 device instances, one for each finger, and the eye bench at 2 ps steps took about 18 minutes of CPU a run, which put CI far past 30 minutes.
      - minor
-     - The eye bench runs at 5 ps steps. On the extracted core at tt the eye height moved by 0.4 mV (781.15 mV against 781.51 mV) and the jitter not at all, at 2.5 times the speed.
-     - eye at tt with both steps, run once by hand
+     - The eye bench runs at 10 ps steps. On the extracted core at tt the eye height moved by 0.4 mV (780.74 mV against 781.15 mV at 2 ps) and the jitter not at all (0.0103 UI), at about six times the speed.
+     - eye at tt at 2 ps, 5 ps and 10 ps, run once by hand
+   * - 34
+     - On the extracted core the operating point failed in the feedback bench at ss_cold and ss_cold_rlow and in one offset sample at ss_cold (gmin and source stepping failed at node iref), and ngspice fell back to a transient operating point that took more than 8 minutes of CPU.
+     - minor
+     - A 1 TOhm shunt on every node (``.option rshunt``) in the benches' shared source. The noise at ss_hot is unchanged to four digits (3.8047 nV/rtHz against 3.8045 nV/rtHz).
+     - feedback and offset at every corner on the extracted core
 
 No layout of the bias tree or the output stage exists, so their routes and the top-level wiring stay estimates. Power-up and supply ripple were not simulated.

@@ -6,7 +6,7 @@ from fustap import eye
 from fustap.prbs import UI
 
 
-def eye_diagram(record, path, title="PRBS7 eye, 20 mVpp at 2.5 Gb/s, tt, schematic"):
+def eye_diagram(record, path, title="PRBS7 eye, 20 mVpp at 2.5 Gb/s, tt, cascade and offset loop extracted"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
