@@ -17,7 +17,7 @@ setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q numpy scipy matplotlib pytest
 
 # PRBS7 eye of the whole amplifier at tt and its plot
-eye: benches/prbs7.inc
+eye: benches/prbs7.inc $(GDS)
 	$(SIGNOFF) sim signoff/fustap.toml eye --corner tt --samples 0
 	$(PYTHON) -m fustap.plots eye $(EYE_RUN)/eye.txt doc/eye_tt.png
 
