@@ -41,41 +41,40 @@ def test_wrong_kit_fails(tmp_path, data):
         devices.load(path)
 
 
-def test_incomplete_corner_fails(tmp_path, data):
-    broken = json.loads(json.dumps(data))
-    del broken["corners"]["ss_hot"]["nmos"]["gm"]
+def copy_of(data):
+    return json.loads(json.dumps(data))
+
+
+def assert_refused(tmp_path, broken, match):
     path = tmp_path / "devices.json"
     path.write_text(json.dumps(broken))
-    with pytest.raises(devices.DeviceDataError, match="ss_hot"):
+    with pytest.raises(devices.DeviceDataError, match=match):
         devices.load(path)
+
+
+def test_incomplete_corner_fails(tmp_path, data):
+    broken = copy_of(data)
+    del broken["corners"]["ss_hot"]["nmos"]["gm"]
+    assert_refused(tmp_path, broken, "ss_hot")
 
 
 def test_missing_corner_fails(tmp_path, data):
-    broken = json.loads(json.dumps(data))
+    broken = copy_of(data)
     del broken["corners"]["ff_cold"]
-    path = tmp_path / "devices.json"
-    path.write_text(json.dumps(broken))
-    with pytest.raises(devices.DeviceDataError, match="ff_cold"):
-        devices.load(path)
+    assert_refused(tmp_path, broken, "ff_cold")
 
 
 def test_ragged_tail_table_fails(tmp_path, data):
-    broken = json.loads(json.dumps(data))
+    broken = copy_of(data)
     broken["corners"]["tt"]["tail"]["vdsat"].pop()
-    path = tmp_path / "devices.json"
-    path.write_text(json.dumps(broken))
-    with pytest.raises(devices.DeviceDataError, match="tt has ragged or short tail"):
-        devices.load(path)
+    assert_refused(tmp_path, broken, "tt has ragged or short tail")
 
 
 def test_data_from_another_cap_corner_fails(tmp_path, data):
     # ss_hot moved from cap wcs to cap bcs, so data measured before the move must be refused
-    stale = json.loads(json.dumps(data))
+    stale = copy_of(data)
     stale["corners"]["ss_hot"]["cap"] = "cap_wcs"
-    path = tmp_path / "devices.json"
-    path.write_text(json.dumps(stale))
-    with pytest.raises(devices.DeviceDataError, match="ss_hot was measured at cap_wcs, not cap_bcs"):
-        devices.load(path)
+    assert_refused(tmp_path, stale, "ss_hot was measured at cap_wcs, not cap_bcs")
 
 
 def test_corners_follow_the_locked_limits():
