@@ -4,8 +4,8 @@ Fustap filter: differential pole of the offset loop's sense filter
 * sense lines at the stage 7 output common mode, Gm drains into stage 1's loads
 vsp senp 0 dc {vdd-0.25} ac 0.5
 vsn senn 0 dc {vdd-0.25} ac -0.5
-xrp vdd fbp 0 rsil w=0.5u l=23.90u
-xrn vdd fbn 0 rsil w=0.5u l=23.90u
+xrp vdd fbp 0 rsil w=0.5u l=25.20u
+xrn vdd fbn 0 rsil w=0.5u l=25.20u
 xbias iref vbn vdd 0 bias_tree
 xdut senp senn fbp fbn vbn vdd 0 offset_loop
 
