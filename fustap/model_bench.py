@@ -1,0 +1,272 @@
+"""Command bench `model`: block runs at one corner, the model's parameters, and the model against the transistors."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from fustap import model
+from fustap.eye import read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ("model_ac", "model_dc")
+STAGES = 7
+PAIRS = (2, 4, 6)
+FIT_FREQUENCY = 10e6          # gm and load conductance, well inside the band
+CAPACITANCE_FREQUENCY = 1e9   # node capacitance, near the band edge
+NOISE_FREQUENCY = 1e9
+FILTER_FIT = (2e3, 100e3)     # sense filter pole, around its 20 kHz
+LOW_FREQUENCY = 100.0
+RUN_MINUTES = 10
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+# running the decks
+
+def compose(deck, header, netlist):
+    """The deck with the corner's header and the cells' netlist included after its title line."""
+    lines = Path(deck).read_text().splitlines()
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+
+
+def run_deck(name, folder, header, netlist):
+    deck = folder / f"{name}.sp"
+    deck.write_text(compose(ROOT / "benches" / f"{name}.sp", header, netlist))
+    try:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                                timeout=RUN_MINUTES * 60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise RuntimeError(f"{name}: ngspice did not run: {error}") from error
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        first = errors[0] if errors else f"exit status {result.returncode}"
+        raise RuntimeError(f"{name}: ngspice failed: {first}")
+    return read_figures(log)
+
+
+def read_figures(log):
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise RuntimeError(f"unreadable figure line: {line.strip()}") from None
+    return figures
+
+
+def need(figures, name):
+    if name not in figures:
+        raise RuntimeError(f"the block runs printed no {name}")
+    value = figures[name]
+    if not math.isfinite(value):
+        raise RuntimeError(f"{name} is not finite")
+    return value
+
+
+def read_complex(path):
+    """Frequency and one complex column (real, imaginary) of a wrdata file."""
+    try:
+        names, data = read_wrdata(path, "frequency")
+    except ValueError as error:
+        raise RuntimeError(str(error)) from error
+    if len(names) < 3 or (len(names) - 1) % 2:
+        raise RuntimeError(f"{path}: expected real and imaginary columns")
+    return data[:, 0], data[:, 1::2] + 1j * data[:, 2::2]
+
+
+# parameter extraction
+
+def at(frequency, values, target):
+    """Value at the grid point nearest the target in log frequency."""
+    index = int(np.argmin(np.abs(np.log(frequency / target))))
+    return values[index]
+
+
+def node_load(frequency, impedance):
+    """Conductance at FIT_FREQUENCY and capacitance at CAPACITANCE_FREQUENCY of one side's node."""
+    admittance = 1.0 / impedance
+    conductance = float(np.real(at(frequency, admittance, FIT_FREQUENCY)))
+    susceptance = at(frequency, admittance, CAPACITANCE_FREQUENCY)
+    capacitance = float(np.imag(susceptance)) / (2 * math.pi * at(frequency, frequency, CAPACITANCE_FREQUENCY))
+    return conductance, capacitance
+
+
+def transconductance(frequency, gain, impedance):
+    """gm = gain / Z at FIT_FREQUENCY, from a gain and the driven node's impedance."""
+    return float(np.real(at(frequency, gain / impedance, FIT_FREQUENCY)))
+
+
+def single_pole(frequency, response, band):
+    """DC value and pole (Hz) of a one-pole response, fitted over a band."""
+    dc = at(frequency, response, frequency[0])
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if not np.any(inside):
+        raise RuntimeError("no frequency in the filter band")
+    # dc / H = 1 + j f / pole
+    slope = np.imag(dc / response[inside]) / frequency[inside]
+    if np.any(slope <= 0):
+        raise RuntimeError("the sense response does not fall like a low-pass")
+    return float(np.real(dc)), float(1.0 / np.median(slope))
+
+
+def own_noise(density, impedance):
+    """Noise current into a node from its output noise with the node before it shorted."""
+    return float(density**2 / abs(impedance) ** 2)
+
+
+def half_swing(high, low):
+    return (high - low) / 2
+
+
+def extract(folder, ac, dc):
+    frequency, open_gains = read_complex(folder / "open.txt")
+    if open_gains.shape[1] != STAGES + 2:
+        raise RuntimeError("open.txt: expected the input, seven stage nodes and the output")
+    nodes = [open_gains[:, index] for index in range(STAGES + 2)]
+    names = [f"z{index}" for index in range(1, STAGES + 1)] + ["zout"]
+    impedances = []
+    for name in names:
+        grid, values = read_complex(folder / f"{name}.txt")
+        if len(grid) != len(frequency) or not np.allclose(grid, frequency):
+            raise RuntimeError(f"{name}.txt is on another frequency grid")
+        impedances.append(values[:, 0])
+
+    noise = [need(ac, f"noise_n{index}") for index in range(1, STAGES + 1)] + [need(ac, "noise_out")]
+    noise_impedances = [at(frequency, impedance, NOISE_FREQUENCY) for impedance in impedances]
+
+    # stage offsets from the node offsets, walking each section's two DC equations
+    offsets_at_nodes = [need(dc, f"offset_n{index}") for index in range(1, STAGES + 1)] + [need(dc, "offset_out")]
+
+    stages = []
+    for index in range(STAGES + 1):
+        gain = nodes[index + 1] / nodes[index]
+        conductance, capacitance = node_load(frequency, impedances[index])
+        gm = transconductance(frequency, gain, impedances[index])
+        suffix = "out" if index == STAGES else f"n{index + 1}"
+        swing = half_swing(need(dc, f"high_{suffix}"), need(dc, f"low_{suffix}"))
+        stages.append({
+            "gm": gm, "g": conductance, "c": capacitance, "limit": conductance * abs(swing),
+            "noise": own_noise(noise[index], noise_impedances[index]),
+            "offset": 0.0,
+        })
+
+    pairs = []
+    for stage in PAIRS:
+        grid, driven = read_complex(folder / f"pair{stage}.txt")
+        # the pair's drains pull against its gates' sign, so -v / Z is its gm
+        gm = -transconductance(grid, driven[:, 0], impedances[stage - 1])
+        swing = half_swing(need(dc, f"high_f{stage}"), need(dc, f"low_f{stage}"))
+        pairs.append({"stage": stage, "gm": gm, "limit": stages[stage - 1]["g"] * abs(swing)})
+        # the pair's extra current adds to the stage's own when the stage switches with its pair balanced
+    for pair in pairs:
+        if pair["gm"] <= 0:
+            raise RuntimeError(f"feedback pair at stage {pair['stage']} does not feed back negatively")
+
+    grid, sensed = read_complex(folder / "sense.txt")
+    response = -sensed[:, 0] / impedances[0]
+    loop_gm, loop_pole = single_pole(grid, response, FILTER_FIT)
+    if loop_gm <= 0:
+        raise RuntimeError("the offset loop's Gm does not feed back negatively")
+
+    cascade = model.from_dict({
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "input_capacitance": input_capacitance(frequency, nodes[0]),
+        "noise_frequency": NOISE_FREQUENCY,
+        "stages": stages[:STAGES], "pairs": pairs, "output": stages[STAGES],
+        "loop": {"gm": loop_gm, "pole": loop_pole},
+    })
+    return with_offsets(cascade, offsets_at_nodes)
+
+
+def input_capacitance(frequency, source_gain):
+    """Per-side capacitance from the input node over the source: 1 / (1 + j w 50 C)."""
+    value = at(frequency, 1.0 / source_gain, NOISE_FREQUENCY)
+    return float(np.imag(value)) / (2 * math.pi * at(frequency, frequency, NOISE_FREQUENCY) * model.SOURCE_OHMS)
+
+
+def with_offsets(parameters, node_offsets):
+    """Input-referred stage offsets from the DC node voltages with the offset loop open."""
+    stages = list(parameters.stages)
+    previous = 0.0
+    for first, last in model.sections(parameters):
+        if first == last:
+            stage = stages[first]
+            stages[first] = stage.__class__(**{**stage.__dict__, "offset": node_offsets[first] * stage.g / stage.gm - previous})
+        else:
+            a, b = stages[first], stages[last]
+            pair = parameters.pair_at(first)
+            node_a, node_b = node_offsets[first], node_offsets[last]
+            stages[first] = a.__class__(**{**a.__dict__, "offset": (a.g * node_a + pair.gm * node_b) / a.gm - previous})
+            stages[last] = b.__class__(**{**b.__dict__, "offset": b.g * node_b / b.gm - node_a})
+        previous = node_offsets[last]
+    output = parameters.output
+    output = output.__class__(**{**output.__dict__, "offset": node_offsets[-1] * output.g / output.gm - previous})
+    return model.Parameters(stages=tuple(stages), output=output, pairs=parameters.pairs, loop=parameters.loop,
+                            input_capacitance=parameters.input_capacitance,
+                            noise_frequency=parameters.noise_frequency, corner=parameters.corner)
+
+
+# transistor reference
+
+def transistor_figures(folder, ac):
+    frequency, closed = read_complex(folder / "closed.txt")
+    level = 20 * np.log10(np.abs(closed[:, 0]))
+    gain = float(np.interp(np.log10(model.GAIN_FREQUENCY), np.log10(frequency), level))
+    lower = model.crossing(frequency, level, gain - 3, rising=True)
+    upper = model.crossing(frequency, level, gain - 3, rising=False)
+    if lower is None or upper is None:
+        raise RuntimeError("the transistor AC does not cross -3 dB on both sides")
+    return {
+        "gain_db": gain, "bandwidth_hz": upper, "lower_cutoff_hz": lower,
+        "input_noise": need(ac, "closed_noise_nv") * 1e-9,
+        "offset": need(ac, "vos_mv") * 1e-3 / 10 ** (gain / 20),
+    }
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"fustap.model_bench: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+
+    try:
+        ac = run_deck("model_ac", folder, header, netlist)
+        dc = run_deck("model_dc", folder, header, netlist)
+        parameters = extract(folder, ac, dc)
+        model.write_parameters(folder / "model_parameters.json", parameters)
+        transistor = transistor_figures(folder, ac)
+        lower, upper = model.band_edges(parameters)
+        if lower is None or upper is None:
+            raise RuntimeError("the model's response does not cross -3 dB on both sides")
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"fustap.model_bench: {error}", file=sys.stderr)
+        return 1
+
+    print(f"gain_db = {model.gain_db(parameters):.4f}")
+    print(f"bandwidth_ghz = {upper / 1e9:.5f}")
+    print(f"lower_cutoff_mhz = {lower / 1e6:.5f}")
+    print(f"input_noise_nv = {model.input_noise(parameters) * 1e9:.4f}")
+    print(f"offset_mv = {model.residual_offset(parameters) * 1e3:.5f}")
+    print(f"transistor_gain_db = {transistor['gain_db']:.4f}")
+    print(f"transistor_bandwidth_ghz = {transistor['bandwidth_hz'] / 1e9:.5f}")
+    print(f"transistor_lower_cutoff_mhz = {transistor['lower_cutoff_hz'] / 1e6:.5f}")
+    print(f"transistor_input_noise_nv = {transistor['input_noise'] * 1e9:.4f}")
+    print(f"transistor_offset_mv = {transistor['offset'] * 1e3:.5f}")
+    error = abs(upper / transistor["bandwidth_hz"] - 1) * 100
+    print(f"bandwidth_error_pct = {error:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
