@@ -425,3 +425,31 @@ def write_parameters(path, parameters):
     with open(path, "w") as handle:
         json.dump(to_dict(parameters), handle, indent=1)
         handle.write("\n")
+
+
+def main(argv=None):
+    import sys
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m fustap.model PARAMETERS.json", file=sys.stderr)
+        return 2
+    try:
+        parameters = read_parameters(argv[0])
+        lower, upper = band_edges(parameters)
+    except ValueError as error:
+        print(f"fustap.model: {error}", file=sys.stderr)
+        return 1
+    if lower is None or upper is None:
+        print("fustap.model: the response does not cross -3 dB on both sides", file=sys.stderr)
+        return 1
+    print(f"gain_db = {gain_db(parameters):.4f}")
+    print(f"bandwidth_ghz = {upper / 1e9:.5f}")
+    print(f"lower_cutoff_mhz = {lower / 1e6:.5f}")
+    print(f"peaking_db = {peaking_db(parameters):.4f}")
+    print(f"input_noise_nv = {input_noise(parameters) * 1e9:.4f}")
+    print(f"offset_mv = {residual_offset(parameters) * 1e3:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

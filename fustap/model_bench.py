@@ -106,16 +106,19 @@ def transconductance(frequency, gain, impedance):
 
 
 def single_pole(frequency, response, band):
-    """DC value and pole (Hz) of a one-pole response, fitted over a band."""
-    dc = at(frequency, response, frequency[0])
+    """DC value and pole (Hz) of a one-pole response, fitted over a band.
+
+    1 / H = (1 + j f / pole) / dc, so its real part gives dc and its imaginary part rises as f.
+    """
     inside = (frequency >= band[0]) & (frequency <= band[1])
-    if not np.any(inside):
-        raise RuntimeError("no frequency in the filter band")
-    # dc / H = 1 + j f / pole
-    slope = np.imag(dc / response[inside]) / frequency[inside]
-    if np.any(slope <= 0):
+    if np.count_nonzero(inside) < 2:
+        raise RuntimeError("too few frequencies in the filter band")
+    inverse = 1.0 / response[inside]
+    dc = 1.0 / float(np.mean(np.real(inverse)))
+    slope = float(np.sum(frequency[inside] * np.imag(inverse)) / np.sum(frequency[inside] ** 2))
+    if slope * dc <= 0:
         raise RuntimeError("the sense response does not fall like a low-pass")
-    return float(np.real(dc)), float(1.0 / np.median(slope))
+    return dc, 1.0 / (slope * dc)
 
 
 def own_noise(density, impedance):

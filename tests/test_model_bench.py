@@ -1,0 +1,126 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from fustap import model, model_bench
+from fustap.model import FeedbackPair, OffsetLoop, Parameters, Stage
+
+ROOT = Path(__file__).resolve().parent.parent
+FREQUENCY = np.logspace(2, 10.5, 8 * 20 + 11)
+
+
+def write_complex(path, values, frequency=FREQUENCY):
+    rows = [f" {'frequency':<24}{'y_re':<24}{'y_im':<24}"]
+    rows += [f" {f:.15e}  {v.real:.15e}  {v.imag:.15e}" for f, v in zip(frequency, values)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_node_load():
+    impedance = 1 / (2.5e-3 + 2j * math.pi * FREQUENCY * 120e-15)
+    conductance, capacitance = model_bench.node_load(FREQUENCY, impedance)
+    assert conductance == pytest.approx(2.5e-3, rel=1e-6)
+    assert capacitance == pytest.approx(120e-15, rel=1e-6)
+
+
+def test_transconductance():
+    impedance = 1 / (2.5e-3 + 2j * math.pi * FREQUENCY * 120e-15)
+    assert model_bench.transconductance(FREQUENCY, 6e-3 * impedance, impedance) == pytest.approx(6e-3, rel=1e-6)
+    assert model_bench.transconductance(FREQUENCY, -6e-3 * impedance, impedance) == pytest.approx(-6e-3, rel=1e-6)
+
+
+def test_single_pole():
+    response = 1.9e-3 / (1 + 1j * FREQUENCY / 20e3)
+    dc, pole = model_bench.single_pole(FREQUENCY, response, model_bench.FILTER_FIT)
+    assert dc == pytest.approx(1.9e-3, rel=1e-6)
+    assert pole == pytest.approx(20e3, rel=1e-6)
+    dc, pole = model_bench.single_pole(FREQUENCY, -response, model_bench.FILTER_FIT)
+    assert dc == pytest.approx(-1.9e-3, rel=1e-6)
+    # a response that rises is no low-pass
+    with pytest.raises(RuntimeError):
+        model_bench.single_pole(FREQUENCY, 1.9e-3 * (1 + 1j * FREQUENCY / 20e3), model_bench.FILTER_FIT)
+
+
+def test_own_noise():
+    # 2 nV/rtHz over 100 ohm is 20 pA/rtHz
+    assert model_bench.own_noise(2e-9, 100.0 + 0j) == pytest.approx((20e-12) ** 2, rel=1e-9)
+    assert model_bench.own_noise(2e-9, 50j) == pytest.approx((40e-12) ** 2, rel=1e-9)
+
+
+def test_input_capacitance():
+    source_gain = 1 / (1 + 2j * math.pi * FREQUENCY * 50 * 90e-15)
+    assert model_bench.input_capacitance(FREQUENCY, source_gain) == pytest.approx(90e-15, rel=1e-6)
+
+
+def test_stage_offsets_from_node_offsets():
+    g = 1e-3
+    stages = (Stage(gm=3e-3, g=g, c=1e-13, offset=1e-3), Stage(gm=2.5e-3, g=g, c=1e-13, offset=-2e-3),
+              Stage(gm=2e-3, g=g, c=1e-13, offset=0.5e-3), Stage(gm=2e-3, g=g, c=1e-13, offset=-0.3e-3))
+    output = Stage(gm=2e-3, g=g, c=1e-13, offset=0.7e-3)
+    known = Parameters(stages=stages, output=output, pairs=(FeedbackPair(stage=1, gm=0.4e-3),))
+    nodes, output_node, _ = model.dc_state(known)
+
+    blank = Parameters(stages=tuple(Stage(gm=s.gm, g=s.g, c=s.c) for s in stages),
+                       output=Stage(gm=output.gm, g=output.g, c=output.c), pairs=known.pairs,
+                       loop=OffsetLoop(gm=1e-3, pole=2e4))
+    found = model_bench.with_offsets(blank, list(nodes) + [output_node])
+    assert [s.offset for s in found.stages] == pytest.approx([s.offset for s in stages], rel=1e-9)
+    assert found.output.offset == pytest.approx(0.7e-3, rel=1e-9)
+    assert found.loop == blank.loop
+
+
+def test_compose(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("Title line\n.include circuits/fustap.sp\n.end\n")
+    text = model_bench.compose(deck, "/a/header.spice", "/a/cells.spice").splitlines()
+    assert text[:3] == ["Title line", ".include /a/header.spice", ".include /a/cells.spice"]
+    assert text[3] == ".include circuits/fustap.sp"
+
+
+def test_read_figures():
+    log = "Doing analysis\nvos_mv = 1.5e-03\nnoise_n1 = 5.2e-09\n  closed_noise_nv = 3.0e+00\n"
+    figures = model_bench.read_figures(log)
+    assert figures == {"vos_mv": 1.5e-3, "noise_n1": 5.2e-9, "closed_noise_nv": 3.0}
+    with pytest.raises(RuntimeError):
+        model_bench.read_figures("noise_n1 = 5.2e-09,1.0\n")
+    with pytest.raises(RuntimeError):
+        model_bench.need({"vos_mv": 1.0}, "closed_noise_nv")
+    with pytest.raises(RuntimeError):
+        model_bench.need({"vos_mv": float("nan")}, "vos_mv")
+
+
+def test_transistor_figures(tmp_path):
+    # 30 dB with a one-pole high-pass at 200 kHz and a one-pole low-pass at 2 GHz
+    response = 10 ** 1.5 * (1j * FREQUENCY / 200e3) / (1 + 1j * FREQUENCY / 200e3) / (1 + 1j * FREQUENCY / 2e9)
+    write_complex(tmp_path / "closed.txt", response)
+    figures = model_bench.transistor_figures(tmp_path, {"closed_noise_nv": 3.0, "vos_mv": 0.5})
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(abs(np.interp(100e6, FREQUENCY, response))), abs=0.002)
+    assert figures["gain_db"] == pytest.approx(30.0, abs=0.02)
+    assert figures["bandwidth_hz"] == pytest.approx(2e9, rel=0.01)
+    assert figures["lower_cutoff_hz"] == pytest.approx(200e3, rel=0.01)
+    assert figures["input_noise"] == pytest.approx(3e-9)
+    assert figures["offset"] == pytest.approx(0.5e-3 / 10 ** (figures["gain_db"] / 20), rel=1e-9)
+    assert figures["offset"] == pytest.approx(0.5e-3 / 10 ** 1.5, rel=0.003)
+
+    write_complex(tmp_path / "closed.txt", response / (1j * FREQUENCY / 200e3) * (1 + 1j * FREQUENCY / 200e3))
+    with pytest.raises(RuntimeError):
+        model_bench.transistor_figures(tmp_path, {"closed_noise_nv": 3.0, "vos_mv": 0.5})
+
+
+def test_garbled_record(tmp_path):
+    (tmp_path / "closed.txt").write_text(" frequency  y_re  y_im\n 1e6 1.0\n 2e6 1.0 0.0\n")
+    with pytest.raises(RuntimeError):
+        model_bench.transistor_figures(tmp_path, {"closed_noise_nv": 3.0, "vos_mv": 0.5})
+
+
+def test_command_needs_its_environment():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "fustap.model_bench"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "SIGNOFF_DIR" in result.stderr
