@@ -3,12 +3,13 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 EYE_RUN := build/signoff/fustap.sim.eye/spec/eye/tt
+MODEL_RUNS := build/signoff/fustap.sim.model/spec/model
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := cascade offset_loop
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 
-.PHONY: all setup eye gds pictures test pytest signoff sweep devices prbs clean
+.PHONY: all setup eye model gds pictures test pytest signoff sweep devices prbs clean
 
 all: eye
 
@@ -20,6 +21,11 @@ setup:
 eye: benches/prbs7.inc $(GDS)
 	$(SIGNOFF) sim signoff/fustap.toml eye --corner tt --samples 0
 	$(PYTHON) -m fustap.plots eye $(EYE_RUN)/eye.txt doc/eye_tt.png
+
+# model bench at every corner, and the AC plots from its transistor runs and the model's parameters
+model: $(GDS)
+	$(SIGNOFF) sim signoff/fustap.toml model
+	$(PYTHON) -m fustap.plots ac $(MODEL_RUNS) doc/ac_corners.png doc/model_transistors.png
 
 # drawn blocks, from their Magic scripts; Magic leaves rhigh without EXTBlock and nSD, which the fix adds
 gds: $(GDS)

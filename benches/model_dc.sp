@@ -7,14 +7,18 @@ vin dp 0 dc 0
 
 * the blocks joined as in fustap_core, with every stage node at the top level
 xcascade inp inn o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n fg2p fg2n fg4p fg4n fg6p fg6n vbn vdd 0 cascade
-xoffset senp senn o1p o1n vbn vdd 0 offset_loop
+xoffset senp senn gmp gmn vbn vdd 0 offset_loop
+* the offset loop's current into stage 1's loads
+vgmp gmp o1p 0
+vgmn gmn o1n 0
 xbias iref vbn vdd 0 bias_tree
 xcml o7p o7n outp outn vbn vdd 0 cml_output
 xwires inp inn o1p o1n o7p o7n outp outn fg2p fg2n fg4p fg4n fg6p fg6n senp senn 0 wires_route
 
-* offset loop open at DC, both sense inputs at the stage 7 common mode
-bsenp senp 0 v = (v(o7p)+v(o7n))/2
-bsenn senn 0 v = (v(o7p)+v(o7n))/2
+* offset loop: closed while v(sensing) is 1, else both sense inputs at the stage 7 common mode
+vsensing sensing 0 dc 1
+bsenp senp 0 v = v(sensing)*v(o7p) + (1-v(sensing))*(v(o7p)+v(o7n))/2
+bsenn senn 0 v = v(sensing)*v(o7n) + (1-v(sensing))*(v(o7p)+v(o7n))/2
 
 * feedback gates: closed while v(closed) is 1, else at the common mode of their node plus their drive
 vclosed closed 0 dc 1
@@ -31,8 +35,11 @@ bfg6n fg6n 0 v = v(closed)*v(o7n) + (1-v(closed))*(v(o7p)+v(o7n))/2 - v(drive6)/
 .control
 set num_threads=1
 
-* stage offsets: feedback pairs closed, offset loop open, no input
+* stage offsets: every loop closed, no input, so every node stays near balance
 op
+let offset_n0 = v(inp)-v(inn)
+let loop_current = i(vgmp)-i(vgmn)
+print offset_n0 loop_current
 let offset_n1 = v(o1p)-v(o1n)
 let offset_n2 = v(o2p)-v(o2n)
 let offset_n3 = v(o3p)-v(o3n)
@@ -43,8 +50,9 @@ let offset_n7 = v(o7p)-v(o7n)
 let offset_out = v(outp)-v(outn)
 print offset_n1 offset_n2 offset_n3 offset_n4 offset_n5 offset_n6 offset_n7 offset_out
 
-* every stage switched fully by 0.4 V at the input, both ways, feedback pairs open and balanced
+* every stage switched fully by 0.4 V at the input, both ways, every loop open and balanced
 alter vclosed dc=0
+alter vsensing dc=0
 alter vin dc=0.4
 op
 let high_n1 = v(o1p)-v(o1n)

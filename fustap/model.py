@@ -36,6 +36,7 @@ class FeedbackPair:
 class OffsetLoop:
     gm: float          # S, into the first stage's node, sensing the last cascade node
     pole: float        # Hz, sense filter
+    offset: float = 0.0   # V, at the sense input
 
 
 @dataclass(frozen=True)
@@ -222,11 +223,19 @@ def stage_offset_gain(parameters, index):
     raise ValueError(f"no stage {index + 1}")
 
 
+def open_loop_offset(parameters):
+    """DC of the last cascade node from every offset with the offset loop open, pairs closed."""
+    total = sum(stage.offset * stage_offset_gain(parameters, index)
+                for index, stage in enumerate(parameters.stages))
+    if parameters.loop is not None:
+        # the Gm's own offset is a current into stage 1's node
+        total -= parameters.loop.gm * parameters.loop.offset * cascade_gain(parameters, 0.0, start=1) / parameters.stages[0].g
+    return float(np.real(total))
+
+
 def residual_offset(parameters):
     """Input-referred offset with the loop closed: the DC output over the gain at 100 MHz."""
-    cascade = sum(stage.offset * stage_offset_gain(parameters, index)
-                  for index, stage in enumerate(parameters.stages))
-    last_node = cascade / (1 + offset_loop_gain(parameters, 0.0))
+    last_node = open_loop_offset(parameters) / (1 + float(np.real(offset_loop_gain(parameters, 0.0))))
     output = stage_gain(parameters.output, 0.0) * (last_node + parameters.output.offset)
     return float(np.real(output)) / abs(transfer(parameters, GAIN_FREQUENCY))
 
@@ -246,9 +255,10 @@ def dc_state(parameters):
     previous = 0.0
     loop_gain = float(np.real(offset_loop_gain(parameters, 0.0)))
     # Solve for the last node first, then walk the chain with the loop's current known.
-    last = sum(stage.offset * stage_offset_gain(parameters, index)
-               for index, stage in enumerate(parameters.stages)) / (1 + loop_gain)
-    sense_current = parameters.loop.gm * last if parameters.loop is not None else 0.0
+    last = open_loop_offset(parameters) / (1 + loop_gain)
+    sense_current = 0.0
+    if parameters.loop is not None:
+        sense_current = parameters.loop.gm * (last + parameters.loop.offset)
     for first, end in sections(parameters):
         if first == end:
             stage = parameters.stages[first]
@@ -280,7 +290,7 @@ def derivatives(parameters, source_node, nodes, output, sensed):
         if pair is not None:
             current = current - limited(pair.limit, pair.gm, nodes[index + 1])
         if index == 0 and parameters.loop is not None:
-            current = current - parameters.loop.gm * sensed
+            current = current - parameters.loop.gm * (sensed + parameters.loop.offset)
         currents.append(current / stage.c)
     out = parameters.output
     d_output = (limited(out.limit, out.gm, nodes[-1] + out.offset) - out.g * output) / out.c
@@ -385,7 +395,8 @@ def from_dict(data):
         record = data["loop"]
         if not isinstance(record, dict):
             raise ValueError("loop is not a table")
-        loop = OffsetLoop(gm=number(record, "gm", "loop", True), pole=number(record, "pole", "loop", True))
+        loop = OffsetLoop(gm=number(record, "gm", "loop", True), pole=number(record, "pole", "loop", True),
+                          offset=number(record, "offset", "loop", False))
 
     return Parameters(
         stages=stages, output=output, pairs=tuple(pairs), loop=loop,
@@ -405,7 +416,8 @@ def to_dict(parameters):
         "stages": [stage(item) for item in parameters.stages],
         "pairs": [{"stage": pair.stage + 1, "gm": pair.gm, "limit": pair.limit} for pair in parameters.pairs],
         "output": stage(parameters.output),
-        "loop": None if parameters.loop is None else {"gm": parameters.loop.gm, "pole": parameters.loop.pole},
+        "loop": None if parameters.loop is None else {"gm": parameters.loop.gm, "pole": parameters.loop.pole,
+                                                      "offset": parameters.loop.offset},
     }
 
 

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -146,7 +147,6 @@ def extract(folder, ac, dc):
     noise = [need(ac, f"noise_n{index}") for index in range(1, STAGES + 1)] + [need(ac, "noise_out")]
     noise_impedances = [at(frequency, impedance, NOISE_FREQUENCY) for impedance in impedances]
 
-    # stage offsets from the node offsets, walking each section's two DC equations
     offsets_at_nodes = [need(dc, f"offset_n{index}") for index in range(1, STAGES + 1)] + [need(dc, "offset_out")]
 
     stages = []
@@ -187,7 +187,7 @@ def extract(folder, ac, dc):
         "stages": stages[:STAGES], "pairs": pairs, "output": stages[STAGES],
         "loop": {"gm": loop_gm, "pole": loop_pole},
     })
-    return with_offsets(cascade, offsets_at_nodes)
+    return with_offsets(cascade, need(dc, "offset_n0"), offsets_at_nodes, need(dc, "loop_current"))
 
 
 def input_capacitance(frequency, source_gain):
@@ -196,26 +196,32 @@ def input_capacitance(frequency, source_gain):
     return float(np.imag(value)) / (2 * math.pi * at(frequency, frequency, NOISE_FREQUENCY) * model.SOURCE_OHMS)
 
 
-def with_offsets(parameters, node_offsets):
-    """Input-referred stage offsets from the DC node voltages with the offset loop open."""
+def with_offsets(parameters, input_offset, node_offsets, loop_current):
+    """Stage offsets, input-referred, from the DC node voltages with every loop closed.
+
+    Each section's DC equations give its stages' offsets from its own nodes. Stage 1's node also
+    takes the loop's measured current, and the rest of that current is the Gm's own offset.
+    """
     stages = list(parameters.stages)
-    previous = 0.0
+    previous = input_offset
     for first, last in model.sections(parameters):
         if first == last:
             stage = stages[first]
-            stages[first] = stage.__class__(**{**stage.__dict__, "offset": node_offsets[first] * stage.g / stage.gm - previous})
+            current = stage.g * node_offsets[first] - (loop_current if first == 0 else 0.0)
+            stages[first] = replace(stage, offset=current / stage.gm - previous)
         else:
             a, b = stages[first], stages[last]
             pair = parameters.pair_at(first)
             node_a, node_b = node_offsets[first], node_offsets[last]
-            stages[first] = a.__class__(**{**a.__dict__, "offset": (a.g * node_a + pair.gm * node_b) / a.gm - previous})
-            stages[last] = b.__class__(**{**b.__dict__, "offset": b.g * node_b / b.gm - node_a})
+            stages[first] = replace(a, offset=(a.g * node_a + pair.gm * node_b) / a.gm - previous)
+            stages[last] = replace(b, offset=b.g * node_b / b.gm - node_a)
         previous = node_offsets[last]
-    output = parameters.output
-    output = output.__class__(**{**output.__dict__, "offset": node_offsets[-1] * output.g / output.gm - previous})
-    return model.Parameters(stages=tuple(stages), output=output, pairs=parameters.pairs, loop=parameters.loop,
-                            input_capacitance=parameters.input_capacitance,
-                            noise_frequency=parameters.noise_frequency, corner=parameters.corner)
+    output = replace(parameters.output, offset=node_offsets[-1] * parameters.output.g / parameters.output.gm - previous)
+    loop = parameters.loop
+    if loop is not None:
+        # current into the node is -Gm (sensed + offset), and the sensed voltage is the last node's
+        loop = replace(loop, offset=-loop_current / loop.gm - previous)
+    return replace(parameters, stages=tuple(stages), output=output, loop=loop)
 
 
 # transistor reference

@@ -1,9 +1,15 @@
 """Datasheet plots from bench records."""
 
 import sys
+from pathlib import Path
 
-from fustap import eye
+import numpy as np
+
+from fustap import eye, model
+from fustap.model_bench import read_complex
 from fustap.prbs import UI
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ss_cold_rlow", "ff_cold")
 
 
 def eye_diagram(record, path, title="PRBS7 eye, 20 mVpp at 2.5 Gb/s, tt, cascade and offset loop extracted"):
@@ -35,13 +41,75 @@ def eye_diagram(record, path, title="PRBS7 eye, 20 mVpp at 2.5 Gb/s, tt, cascade
     plt.close(figure)
 
 
+def corner_runs(folder):
+    """Transistor AC and model parameters of every corner's model bench run."""
+    runs = {}
+    for corner in CORNERS:
+        run = Path(folder) / corner
+        try:
+            frequency, closed = read_complex(run / "closed.txt")
+        except RuntimeError as error:
+            raise ValueError(str(error)) from None
+        runs[corner] = frequency, closed[:, 0], model.read_parameters(run / "model_parameters.json")
+    return runs
+
+
+def ac_corners(folder, corners_path, model_path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    runs = corner_runs(folder)
+
+    # transistor AC over the corners
+    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    for corner, (frequency, closed, _) in runs.items():
+        axes.semilogx(frequency, 20 * np.log10(np.abs(closed)), linewidth=1.0, label=corner)
+    axes.set_xlim(1e3, 20e9)
+    axes.set_ylim(10, 40)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain (dB)")
+    axes.set_title("Differential gain into 2 x 40 fF, cascade and offset loop extracted", fontsize=8)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(corners_path)
+    plt.close(figure)
+
+    # model against the transistors near the band edge
+    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    for index, (corner, (frequency, closed, parameters)) in enumerate(runs.items()):
+        colour = f"C{index}"
+        band = frequency >= 100e6
+        axes.semilogx(frequency[band], 20 * np.log10(np.abs(closed[band])), color=colour, linewidth=1.0,
+                      label=f"{corner}")
+        axes.semilogx(frequency[band], 20 * np.log10(np.abs(model.transfer(parameters, frequency[band]))),
+                      color=colour, linewidth=1.0, linestyle="--")
+    axes.set_xlim(100e6, 20e9)
+    axes.set_ylim(10, 40)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain (dB)")
+    axes.set_title("Transistors (solid, extracted core) and model (dashed)", fontsize=8)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(model_path)
+    plt.close(figure)
+
+
+USAGE = "usage: python3 -m fustap.plots eye RECORD PNG | ac MODEL_RUNS CORNERS_PNG MODEL_PNG"
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 3 or argv[0] != "eye":
-        print("usage: python3 -m fustap.plots eye RECORD PNG", file=sys.stderr)
-        return 2
     try:
-        eye_diagram(argv[1], argv[2])
+        if len(argv) == 3 and argv[0] == "eye":
+            eye_diagram(argv[1], argv[2])
+        elif len(argv) == 4 and argv[0] == "ac":
+            ac_corners(*argv[1:])
+        else:
+            print(USAGE, file=sys.stderr)
+            return 2
     except ValueError as error:
         print(f"fustap.plots: {error}", file=sys.stderr)
         return 1

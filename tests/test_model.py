@@ -121,10 +121,16 @@ def test_offset_of_a_later_stage_is_referred_back():
     assert model.residual_offset(parameters) == pytest.approx(2e-3 / 4 / 6, rel=0.01)
 
 
+def test_offset_of_the_loop_itself():
+    # the Gm's offset is a current Gm * Vg into stage 1's node, -0.9 Vg at the input, then over 1 + L0 = 10
+    parameters = chain(stage(), loop=OffsetLoop(gm=9 * G, pole=1e3, offset=1e-3))
+    assert model.residual_offset(parameters) == pytest.approx(-0.09e-3, rel=0.01)
+
+
 def test_dc_state_matches_the_offset_path():
     pair = FeedbackPair(stage=1, gm=G / 10)
     parameters = chain(stage(2.0, offset=1e-3), stage(3.0, offset=-0.5e-3), stage(4.0, offset=0.2e-3),
-                       pairs=[pair], loop=OffsetLoop(gm=G, pole=1e3))
+                       pairs=[pair], loop=OffsetLoop(gm=G, pole=1e3, offset=0.3e-3))
     nodes, output, last = model.dc_state(parameters)
     assert last == pytest.approx(nodes[-1])
     assert output == pytest.approx(model.residual_offset(parameters) * abs(model.transfer(parameters, 100e6)),

@@ -61,16 +61,24 @@ def test_stage_offsets_from_node_offsets():
     stages = (Stage(gm=3e-3, g=g, c=1e-13, offset=1e-3), Stage(gm=2.5e-3, g=g, c=1e-13, offset=-2e-3),
               Stage(gm=2e-3, g=g, c=1e-13, offset=0.5e-3), Stage(gm=2e-3, g=g, c=1e-13, offset=-0.3e-3))
     output = Stage(gm=2e-3, g=g, c=1e-13, offset=0.7e-3)
-    known = Parameters(stages=stages, output=output, pairs=(FeedbackPair(stage=1, gm=0.4e-3),))
-    nodes, output_node, _ = model.dc_state(known)
+    loop = OffsetLoop(gm=1e-3, pole=2e4, offset=-1.5e-3)
+    known = Parameters(stages=stages, output=output, pairs=(FeedbackPair(stage=1, gm=0.4e-3),), loop=loop)
+    nodes, output_node, last = model.dc_state(known)
+    loop_current = -loop.gm * (last + loop.offset)
 
     blank = Parameters(stages=tuple(Stage(gm=s.gm, g=s.g, c=s.c) for s in stages),
                        output=Stage(gm=output.gm, g=output.g, c=output.c), pairs=known.pairs,
                        loop=OffsetLoop(gm=1e-3, pole=2e4))
-    found = model_bench.with_offsets(blank, list(nodes) + [output_node])
+    found = model_bench.with_offsets(blank, 0.0, list(nodes) + [output_node], loop_current)
     assert [s.offset for s in found.stages] == pytest.approx([s.offset for s in stages], rel=1e-9)
     assert found.output.offset == pytest.approx(0.7e-3, rel=1e-9)
-    assert found.loop == blank.loop
+    assert found.loop.offset == pytest.approx(-1.5e-3, rel=1e-9)
+    assert model.residual_offset(found) == pytest.approx(model.residual_offset(known), rel=1e-9)
+
+    # an offset at the input node moves every stage offset by its own amount, not by a gain
+    shifted = model_bench.with_offsets(blank, 0.2e-3, list(nodes) + [output_node], loop_current)
+    assert shifted.stages[0].offset == pytest.approx(stages[0].offset - 0.2e-3, rel=1e-9)
+    assert shifted.stages[1].offset == pytest.approx(stages[1].offset, rel=1e-9)
 
 
 def test_compose(tmp_path):
