@@ -185,7 +185,7 @@ def extract(folder, ac, dc):
         "input_capacitance": input_capacitance(frequency, nodes[0]),
         "noise_frequency": NOISE_FREQUENCY,
         "stages": stages[:STAGES], "pairs": pairs, "output": stages[STAGES],
-        "loop": {"gm": loop_gm, "pole": loop_pole},
+        "loop": {"gm": loop_gm, "pole": loop_pole, "offset": 0.0},
     })
     return with_offsets(cascade, need(dc, "offset_n0"), offsets_at_nodes, need(dc, "loop_current"))
 

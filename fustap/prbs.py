@@ -10,6 +10,8 @@ T_STOP = T_START + PATTERN_BITS * UI
 
 POINTS_PER_LINE = 4
 
+PRBS15_PERIOD_BITS = 32767
+
 
 def prbs7(count=PATTERN_BITS):
     """PRBS7 bits (x^7 + x^6 + 1, seed all ones) as a list of 0 and 1."""
@@ -18,6 +20,17 @@ def prbs7(count=PATTERN_BITS):
     for _ in range(count):
         new = ((state >> 6) ^ (state >> 5)) & 1
         state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return bits
+
+
+def prbs15(count=PRBS15_PERIOD_BITS):
+    """PRBS15 bits (x^15 + x^14 + 1, seed all ones) as a list of 0 and 1."""
+    state = 0x7FFF
+    bits = []
+    for _ in range(count):
+        new = ((state >> 14) ^ (state >> 13)) & 1
+        state = ((state << 1) | new) & 0x7FFF
         bits.append(new)
     return bits
 
