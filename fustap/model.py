@@ -242,13 +242,6 @@ def residual_offset(parameters):
 
 # large signal
 
-def limited(current_limit, gm, voltage):
-    """Current of a differential pair: slope gm, switched fully at +-limit."""
-    if math.isinf(current_limit):
-        return gm * voltage
-    return current_limit * np.tanh(gm * voltage / current_limit)
-
-
 def dc_state(parameters):
     """Node voltages at zero input, linear, with the stage offsets and every loop closed."""
     cascade_nodes = []
@@ -279,67 +272,98 @@ def dc_state(parameters):
     return np.array(cascade_nodes), output, previous
 
 
-def derivatives(parameters, source_node, nodes, output, sensed):
-    """Time derivatives of the stage nodes, the output and the sense filter."""
-    stages = parameters.stages
-    currents = []
-    for index, stage in enumerate(stages):
-        previous = source_node if index == 0 else nodes[index - 1]
-        current = limited(stage.limit, stage.gm, previous + stage.offset) - stage.g * nodes[index]
-        pair = parameters.pair_at(index)
-        if pair is not None:
-            current = current - limited(pair.limit, pair.gm, nodes[index + 1])
-        if index == 0 and parameters.loop is not None:
-            current = current - parameters.loop.gm * (sensed + parameters.loop.offset)
-        currents.append(current / stage.c)
-    out = parameters.output
-    d_output = (limited(out.limit, out.gm, nodes[-1] + out.offset) - out.g * output) / out.c
-    d_sensed = 0.0
-    if parameters.loop is not None:
-        d_sensed = 2 * math.pi * parameters.loop.pole * (nodes[-1] - sensed)
-    return np.array(currents), d_output, d_sensed
-
-
 def input_filtered(parameters, source, time_step):
     """The source through 50 ohm per side into the input capacitance, exact for a held sample."""
     tau = SOURCE_OHMS * parameters.input_capacitance
-    source = np.asarray(source, dtype=float)
     if tau == 0:
         return source
     decay = math.exp(-time_step / tau)
     result = np.empty_like(source)
-    level = source[0]
-    for index, value in enumerate(source):
-        level = value + (level - value) * decay
-        result[index] = level
+    level = source[..., 0]
+    for index in range(source.shape[-1]):
+        level = source[..., index] + (level - source[..., index]) * decay
+        result[..., index] = level
     return result
+
+
+# a switched-off limit is taken as this current, so tanh stays on its linear part
+NO_LIMIT = 1e6
+
+
+class Waveform:
+    """The nonlinear node equations on plain floats, which is faster than numpy for a dozen nodes.
+
+    The state holds every cascade node, the output node and the sense filter's voltage.
+    """
+
+    def __init__(self, parameters):
+        every = parameters.stages + (parameters.output,)
+        self.count = len(parameters.stages)
+        self.gain = [stage.gm / min(stage.limit, NO_LIMIT) for stage in every]
+        self.limit = [min(stage.limit, NO_LIMIT) / stage.c for stage in every]
+        self.decay = [stage.g / stage.c for stage in every]
+        self.offset = [stage.offset for stage in every]
+        self.pairs = [(pair.stage, pair.gm / min(pair.limit, NO_LIMIT),
+                       min(pair.limit, NO_LIMIT) / parameters.stages[pair.stage].c) for pair in parameters.pairs]
+        loop = parameters.loop
+        self.loop = None
+        if loop is not None:
+            self.loop = (loop.gm / parameters.stages[0].c, loop.offset, 2 * math.pi * loop.pole)
+
+    def derivatives(self, source_node, state):
+        count = self.count
+        tanh = math.tanh
+        result = [0.0] * (count + 2)
+        previous = source_node
+        for index in range(count + 1):
+            node = state[index]
+            result[index] = (self.limit[index] * tanh(self.gain[index] * (previous + self.offset[index]))
+                             - self.decay[index] * node)
+            previous = node if index < count else previous
+        for index, gain, limit in self.pairs:
+            result[index] -= limit * tanh(gain * state[index + 1])
+        if self.loop is not None:
+            gm, offset, rate = self.loop
+            result[0] -= gm * (state[count + 1] + offset)
+            result[count + 1] = rate * (state[count - 1] - state[count + 1])
+        return result
+
+    def run(self, driven, start, time_step):
+        state = list(start)
+        output = self.count
+        half = time_step / 2
+        sixth = time_step / 6
+        size = len(state)
+        result = np.empty(len(driven))
+        for sample, value in enumerate(driven.tolist()):
+            k1 = self.derivatives(value, state)
+            k2 = self.derivatives(value, [state[i] + half * k1[i] for i in range(size)])
+            k3 = self.derivatives(value, [state[i] + half * k2[i] for i in range(size)])
+            k4 = self.derivatives(value, [state[i] + time_step * k3[i] for i in range(size)])
+            state = [state[i] + sixth * (k1[i] + 2 * k2[i] + 2 * k3[i] + k4[i]) for i in range(size)]
+            result[sample] = state[output]
+        return result
 
 
 def simulate(parameters, source, time_step):
     """Differential output for a differential source sampled every time_step, from the zero-input state.
 
-    Classic fourth-order Runge-Kutta on the stage nodes with the source held over each step.
-    The step must stay well below the fastest node time constant C/g.
+    Classic fourth-order Runge-Kutta on the node equations with the source held over each step.
+    The step must stay well below the fastest node time constant C/g. A source of shape
+    (runs, samples) runs each record in turn.
     """
     fastest = min(stage.c / stage.g for stage in parameters.stages + (parameters.output,))
     if time_step > fastest / 2:
         raise ValueError(f"time step {time_step:.3g} s is too long for a node time constant of {fastest:.3g} s")
-    driven = input_filtered(parameters, source, time_step)
+    source = np.asarray(source, dtype=float)
+    records = np.atleast_2d(source)
+    driven = input_filtered(parameters, records, time_step)
 
+    equations = Waveform(parameters)
     nodes, output, sensed = dc_state(parameters)
-    result = np.empty(len(driven))
-    half = time_step / 2
-    for index, value in enumerate(driven):
-        k1 = derivatives(parameters, value, nodes, output, sensed)
-        k2 = derivatives(parameters, value, nodes + half * k1[0], output + half * k1[1], sensed + half * k1[2])
-        k3 = derivatives(parameters, value, nodes + half * k2[0], output + half * k2[1], sensed + half * k2[2])
-        k4 = derivatives(parameters, value, nodes + time_step * k3[0], output + time_step * k3[1],
-                         sensed + time_step * k3[2])
-        nodes = nodes + time_step / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0])
-        output = output + time_step / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1])
-        sensed = sensed + time_step / 6 * (k1[2] + 2 * k2[2] + 2 * k3[2] + k4[2])
-        result[index] = output
-    return result
+    start = list(nodes) + [output, sensed if parameters.loop is not None else 0.0]
+    result = np.array([equations.run(record, start, time_step) for record in driven])
+    return result.reshape(source.shape)
 
 
 # parameter file
