@@ -85,7 +85,7 @@ set numdgt=15
 op
 let vos_mv = (v(outp)-v(outn))*1e3
 print vos_mv
-ac dec 20 100 50e9
+ac dec 40 100 20e9
 let out_re = real(v(outp)-v(outn))
 let out_im = imag(v(outp)-v(outn))
 wrdata closed.txt out_re out_im
@@ -112,8 +112,8 @@ alter @r.xbsp.rhold[resistance] = 0.01
 alter @r.xbsn.rclose[resistance] = 1e12
 alter @r.xbsn.rhold[resistance] = 0.01
 
-* stage gains, driven from the source
-ac dec 20 100 50e9
+* stage gains, driven from the source; the stage runs share one grid, which holds 10 MHz and 1 GHz
+ac dec 10 1e6 10e9
 let n0_re = real(v(inp)-v(inn))
 let n0_im = imag(v(inp)-v(inn))
 let n1_re = real(v(o1p)-v(o1n))
@@ -138,7 +138,7 @@ alter vin acmag=0
 * node impedances, one node driven at a time
 alter i1p acmag=0.5
 alter i1n acmag=-0.5
-ac dec 20 100 50e9
+ac dec 10 1e6 10e9
 let z_re = real(v(o1p)-v(o1n))
 let z_im = imag(v(o1p)-v(o1n))
 wrdata z1.txt z_re z_im
@@ -147,7 +147,7 @@ alter i1n acmag=0
 
 alter i2p acmag=0.5
 alter i2n acmag=-0.5
-ac dec 20 100 50e9
+ac dec 10 1e6 10e9
 let z_re = real(v(o2p)-v(o2n))
 let z_im = imag(v(o2p)-v(o2n))
 wrdata z2.txt z_re z_im
@@ -156,7 +156,7 @@ alter i2n acmag=0
 
 alter i3p acmag=0.5
 alter i3n acmag=-0.5
-ac dec 20 100 50e9
+ac dec 10 1e6 10e9
 let z_re = real(v(o3p)-v(o3n))
 let z_im = imag(v(o3p)-v(o3n))
 wrdata z3.txt z_re z_im
@@ -165,7 +165,7 @@ alter i3n acmag=0
 
 alter i4p acmag=0.5
 alter i4n acmag=-0.5
-ac dec 20 100 50e9
+ac dec 10 1e6 10e9
 let z_re = real(v(o4p)-v(o4n))
 let z_im = imag(v(o4p)-v(o4n))
 wrdata z4.txt z_re z_im
@@ -174,7 +174,7 @@ alter i4n acmag=0
 
 alter i5p acmag=0.5
 alter i5n acmag=-0.5
-ac dec 20 100 50e9
+ac dec 10 1e6 10e9
 let z_re = real(v(o5p)-v(o5n))
 let z_im = imag(v(o5p)-v(o5n))
 wrdata z5.txt z_re z_im
@@ -183,7 +183,7 @@ alter i5n acmag=0
 
 alter i6p acmag=0.5
 alter i6n acmag=-0.5
-ac dec 20 100 50e9
+ac dec 10 1e6 10e9
 let z_re = real(v(o6p)-v(o6n))
 let z_im = imag(v(o6p)-v(o6n))
 wrdata z6.txt z_re z_im
@@ -192,7 +192,7 @@ alter i6n acmag=0
 
 alter i7p acmag=0.5
 alter i7n acmag=-0.5
-ac dec 20 100 50e9
+ac dec 10 1e6 10e9
 let z_re = real(v(o7p)-v(o7n))
 let z_im = imag(v(o7p)-v(o7n))
 wrdata z7.txt z_re z_im
@@ -201,7 +201,7 @@ alter i7n acmag=0
 
 alter ioutp acmag=0.5
 alter ioutn acmag=-0.5
-ac dec 20 100 50e9
+ac dec 10 1e6 10e9
 let z_re = real(v(outp)-v(outn))
 let z_im = imag(v(outp)-v(outn))
 wrdata zout.txt z_re z_im
@@ -211,7 +211,7 @@ alter ioutn acmag=0
 * feedback pairs, each driven at its gates
 alter vj2p acmag=0.5
 alter vj2n acmag=-0.5
-ac dec 20 100 50e9
+ac dec 10 1e6 10e9
 let y_re = real(v(o2p)-v(o2n))
 let y_im = imag(v(o2p)-v(o2n))
 wrdata pair2.txt y_re y_im
@@ -220,7 +220,7 @@ alter vj2n acmag=0
 
 alter vj4p acmag=0.5
 alter vj4n acmag=-0.5
-ac dec 20 100 50e9
+ac dec 10 1e6 10e9
 let y_re = real(v(o4p)-v(o4n))
 let y_im = imag(v(o4p)-v(o4n))
 wrdata pair4.txt y_re y_im
@@ -229,7 +229,7 @@ alter vj4n acmag=0
 
 alter vj6p acmag=0.5
 alter vj6n acmag=-0.5
-ac dec 20 100 50e9
+ac dec 10 1e6 10e9
 let y_re = real(v(o6p)-v(o6n))
 let y_im = imag(v(o6p)-v(o6n))
 wrdata pair6.txt y_re y_im
@@ -239,7 +239,7 @@ alter vj6n acmag=0
 * offset-loop Gm and filter, driven at the sense inputs
 alter vjsp acmag=0.5
 alter vjsn acmag=-0.5
-ac dec 20 100 50e9
+ac dec 10 100 1e6
 let y_re = real(v(o1p)-v(o1n))
 let y_im = imag(v(o1p)-v(o1n))
 wrdata sense.txt y_re y_im

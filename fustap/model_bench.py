@@ -87,8 +87,11 @@ def read_complex(path):
 # parameter extraction
 
 def at(frequency, values, target):
-    """Value at the grid point nearest the target in log frequency."""
-    index = int(np.argmin(np.abs(np.log(frequency / target))))
+    """Value at the grid point within 1 % of the target frequency."""
+    distance = np.abs(np.log(frequency / target))
+    index = int(np.argmin(distance))
+    if distance[index] > 0.01:
+        raise RuntimeError(f"no frequency within 1 % of {target:.4g} Hz on the grid")
     return values[index]
 
 

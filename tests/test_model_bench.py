@@ -132,3 +132,12 @@ def test_command_needs_its_environment():
     assert result.returncode != 0
     assert result.stdout == ""
     assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_a_frequency_off_the_grid_is_refused():
+    grid = np.array([1e6, 1e7, 1e8])
+    assert model_bench.at(grid, np.array([1.0, 2.0, 3.0]), 1.005e7) == 2.0
+    with pytest.raises(RuntimeError):
+        model_bench.at(grid, np.array([1.0, 2.0, 3.0]), 1e9)
+    with pytest.raises(RuntimeError):
+        model_bench.at(grid, np.array([1.0, 2.0, 3.0]), 3e7)
