@@ -84,6 +84,14 @@ def read_complex(path):
     return data[:, 0], data[:, 1::2] + 1j * data[:, 2::2]
 
 
+def read_on_grid(path, frequency):
+    """One complex column, which must lie on the given frequency grid."""
+    grid, values = read_complex(path)
+    if len(grid) != len(frequency) or not np.allclose(grid, frequency):
+        raise RuntimeError(f"{path} is on another frequency grid")
+    return values[:, 0]
+
+
 # parameter extraction
 
 def at(frequency, values, target):
@@ -140,12 +148,7 @@ def extract(folder, ac, dc):
         raise RuntimeError("open.txt: expected the input, seven stage nodes and the output")
     nodes = [open_gains[:, index] for index in range(STAGES + 2)]
     names = [f"z{index}" for index in range(1, STAGES + 1)] + ["zout"]
-    impedances = []
-    for name in names:
-        grid, values = read_complex(folder / f"{name}.txt")
-        if len(grid) != len(frequency) or not np.allclose(grid, frequency):
-            raise RuntimeError(f"{name}.txt is on another frequency grid")
-        impedances.append(values[:, 0])
+    impedances = [read_on_grid(folder / f"{name}.txt", frequency) for name in names]
 
     noise = [need(ac, f"noise_n{index}") for index in range(1, STAGES + 1)] + [need(ac, "noise_out")]
     noise_impedances = [at(frequency, impedance, NOISE_FREQUENCY) for impedance in impedances]
@@ -167,9 +170,9 @@ def extract(folder, ac, dc):
 
     pairs = []
     for stage in PAIRS:
-        grid, driven = read_complex(folder / f"pair{stage}.txt")
+        driven = read_on_grid(folder / f"pair{stage}.txt", frequency)
         # the pair's drains pull against its gates' sign, so -v / Z is its gm
-        gm = -transconductance(grid, driven[:, 0], impedances[stage - 1])
+        gm = -transconductance(frequency, driven, impedances[stage - 1])
         swing = half_swing(need(dc, f"high_f{stage}"), need(dc, f"low_f{stage}"))
         pairs.append({"stage": stage, "gm": gm, "limit": stages[stage - 1]["g"] * abs(swing)})
         # the pair's extra current adds to the stage's own when the stage switches with its pair balanced
@@ -177,8 +180,11 @@ def extract(folder, ac, dc):
         if pair["gm"] <= 0:
             raise RuntimeError(f"feedback pair at stage {pair['stage']} does not feed back negatively")
 
+    # stage 1's node is resistive below 1 MHz, where the filter is fitted
     grid, sensed = read_complex(folder / "sense.txt")
-    response = -sensed[:, 0] / impedances[0]
+    if grid[-1] > 1.01e6:
+        raise RuntimeError("sense.txt reaches above 1 MHz")
+    response = -sensed[:, 0] * stages[0]["g"]
     loop_gm, loop_pole = single_pole(grid, response, FILTER_FIT)
     if loop_gm <= 0:
         raise RuntimeError("the offset loop's Gm does not feed back negatively")
