@@ -141,3 +141,12 @@ def test_a_frequency_off_the_grid_is_refused():
         model_bench.at(grid, np.array([1.0, 2.0, 3.0]), 1e9)
     with pytest.raises(RuntimeError):
         model_bench.at(grid, np.array([1.0, 2.0, 3.0]), 3e7)
+
+
+def test_a_record_on_another_grid_is_refused(tmp_path):
+    write_complex(tmp_path / "z1.txt", np.ones(len(FREQUENCY), dtype=complex))
+    assert len(model_bench.read_on_grid(tmp_path / "z1.txt", FREQUENCY)) == len(FREQUENCY)
+    with pytest.raises(RuntimeError):
+        model_bench.read_on_grid(tmp_path / "z1.txt", FREQUENCY[::-1])
+    with pytest.raises(RuntimeError):
+        model_bench.read_on_grid(tmp_path / "z1.txt", FREQUENCY[1:])
