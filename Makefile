@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := cascade offset_loop
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 
-.PHONY: all setup eye model gds pictures test pytest signoff sweep devices prbs clean
+.PHONY: all setup eye model results gds pictures test pytest signoff sweep devices prbs clean
 
 all: eye
 
@@ -26,6 +26,10 @@ eye: benches/prbs7.inc $(GDS)
 model: $(GDS)
 	$(SIGNOFF) sim signoff/fustap.toml model
 	$(PYTHON) -m fustap.plots ac $(MODEL_RUNS) doc/ac_corners.png doc/model_transistors.png
+
+# the datasheet's results table from the last sign-off run of signoff/fustap.toml
+results:
+	$(PYTHON) -m fustap.results build/signoff/fustap/spec/values.csv signoff/fustap.toml doc/results.rst
 
 # drawn blocks, from their Magic scripts; Magic leaves rhigh without EXTBlock and nSD, which the fix adds
 gds: $(GDS)

@@ -254,5 +254,20 @@ Found in the corner and layout work
      - minor
      - A 1 TOhm shunt on every node (``.option rshunt``) in the benches' shared source. The noise at ss_hot is unchanged to four digits (3.8047 nV/rtHz against 3.8045 nV/rtHz).
      - feedback and offset at every corner on the extracted core
+   * - 35
+     - The model bench's loop breaks, ngspice switches, stay open in AC whatever their control, so its transistor reference ran open-loop and its injections at the feedback gates and sense inputs read zero.
+     - serious
+     - Breaks of a DC inductor and two altered resistors (Design failures, Model bench).
+     - model bench at tt: transistor gain 35.51 dB and noise 3.07 nV/rtHz, the ac and noise benches' figures
+   * - 36
+     - Stage offsets read with the offset loop open compress in the last stages of a mismatch sample, and the model's offset missed the transistors' by up to 3 mV.
+     - serious
+     - Offsets read with every loop closed and the loop's current measured.
+     - model_offset, five samples at tt
+   * - 37
+     - The PRBS15 record (32767 bits) is too long for the transistors at any step that CI or a make target can afford.
+     - minor
+     - The model runs it with the noise bench's density added, and is compared once with the transistor PRBS7 eye at tt.
+     - ``make prbs15``, doc/prbs15_eyes.rst
 
 No layout of the bias tree or the output stage exists, so their routes and the top-level wiring stay estimates. Power-up and supply ripple were not simulated.

@@ -55,3 +55,12 @@ The first extracted run of the drawn cascade (with the extracted offset loop) mi
 #. The neutralisation was scaled in the extracted netlist from 0.55 to 1.6 times its size. The bandwidth rose by about 1 % for each 0.15, but the schematic's over-neutralisation bound (0.95 of Cgd at cap wcs) leaves no room. A grounded shield between every p and n line, modelled by moving 70 % of the p-n coupling to ground, gained only 1.4 %.
 
 The rows were met by widening the trade between the gain at ss_cold_rlow and the bandwidth at ss_hot. A longer level shift in the bias tree (140 um of rsil instead of 104 um) lowers the reference device's VDS, so every tail carries more than its finger ratio, most at ss_hot (1.20) and least at ss_cold_rlow (0.97). A reference law of T^0.4 then holds every tail in saturation at ss_hot, which also needed stage 7 and the feedback pairs on 2 um fingers and a 24 um output pair. The freed gain went into larger feedback pairs (9, 7 and 4 tail fingers, loads resized for their current). The extracted core then gives 1.81 GHz at ss_hot with the common mode 50 mV low, 30.2 dB at ss_cold_rlow and 96.2 fF at ff and 100 C. A tail-finger length of 1 um gave a similar trade on the schematic but made the tail row 1.6 times longer than the stage columns, which the layout script does not place.
+
+Model bench
+-----------
+
+The first model bench disagreed with the transistors in three ways before its parameters were right. All runs are the model bench at tt on the extracted core.
+
+#. The loop breaks were ngspice voltage-controlled switches. ngspice keeps a switch open in AC whatever its control, so the "closed" transistor reference ran with every loop open (3.01 nV/rtHz against the noise bench's 3.07 nV/rtHz), and the drive at the feedback gates and sense inputs never arrived. The breaks are now a 1 MH inductor that holds every loop closed at DC, with two resistors that the control section alters between 0.01 ohm and 1 TOhm to close the AC path or hold the far side through 1 F.
+#. Each node's own noise was first taken as its output noise less the node before it times the stage gain. From stage 5 on the difference was smaller than the error of the two terms and came out negative. Each node's noise is now run with the node before it shorted through 1 F, so it holds that node's own noise alone.
+#. The stage offsets were first read with the offset loop open at DC. In a mismatch sample stage 7's node sat at 0.38 V there, where the stages compress, and five samples gave a model offset of -3.12 mV to -0.15 mV against the transistors' -0.33 mV to 0.84 mV. The offsets are now read with every loop closed, with the offset loop's current measured through a 0 V source and its Gm's own offset taken from it. The same five samples then give -0.326 mV to 0.842 mV against -0.327 mV to 0.843 mV.

@@ -136,7 +136,7 @@ Other targets are `make gds` (the drawn blocks), `make pictures` (their plan vie
 |---|---|---|
 | ac | gain_db, bandwidth_ghz, lower_cutoff_mhz, peaking_db | AC from 100 Hz to 20 GHz, gain at 100 MHz, -3 dB points and peak against it |
 | input_cap | cin_ff | AC at 1 GHz with differential drive, Im(I)/(2 pi f V) at each input pin, the larger |
-| eye | height_mv, ddj_ui, bit_errors | 20 mVpp PRBS7 at 2.5 Gb/s at 5 ps steps, second pattern period measured by fustap.eye, filter voltage (fp to fn) printed at the start and end of that period |
+| eye | height_mv, ddj_ui, bit_errors | 20 mVpp PRBS7 at 2.5 Gb/s at 10 ps steps, second pattern period measured by fustap.eye, filter voltage (fp to fn) printed at the start and end of that period |
 | noise | input_noise_nv | .noise to the differential output, referred to the differential source, source resistors noiseless |
 | offset | offset_mv | one mismatch sample, DC output offset divided by the 100 MHz gain |
 | power | power_mw | transient with idle input, mean supply current including iref, times vdd |
@@ -144,8 +144,9 @@ Other targets are `make gds` (the drawn blocks), `make pictures` (their plan vie
 | feedback | phase_margin_deg and, for each pair, its margin, 0 dB frequency and low-frequency loop gain | each feedback pair opened at its gates in turn by equal and opposite injection, margin by `fustap.loop --local`, negative for a pair that feeds back positively, 180 degrees for a loop whose gain stays below 1 |
 | tails | least_mv, each tail's VDS - VDSAT, stage1_ratio | operating point read by instance name, so in signoff/schematic.toml only |
 | filter | pole_khz | the offset loop's sense filter alone, biased from the bias tree, its Gm drains on stage 1's loads (signoff/offset_loop.toml) |
+| model | the model's gain_db, bandwidth_ghz, lower_cutoff_mhz, input_noise_nv and offset_mv, the same five from the transistors, bandwidth_error_pct | command bench `python3 -m fustap.model_bench`: block runs (benches/model_ac.sp and benches/model_dc.sp) through the corner's header and netlist, the model's parameters fitted to them, and the whole amplifier's AC, .noise and DC offset with every loop closed |
 
-Every bench drives the input through 50 ohm per side (25 ps edges in the eye bench), loads each output with 40 fF, takes vdd from the corner and iref from a bench reference (a behavioural voltage proportional to T^0.4 over a kit rsil resistor, copied by a current-controlled source, 100 uA at tt). route_load scales the route estimates for the doubled-route case. The mismatch benches put a 1 TOhm shunt on every node, which the operating point of one extracted sample needed to converge.
+Every bench drives the input through 50 ohm per side (25 ps edges in the eye bench), loads each output with 40 fF, takes vdd from the corner and iref from a bench reference (a behavioural voltage proportional to T^0.4 over a kit rsil resistor, copied by a current-controlled source, 100 uA at tt). route_load scales the route estimates for the doubled-route case. Every bench puts a 1 TOhm shunt on every node, which the operating point of the extracted core needed to converge at the cold corners.
 
 ## Planted faults
 
@@ -154,5 +155,6 @@ Every bench drives the input through 50 ohm per side (25 ps edges in the eye ben
 | tests/faults/swapped_loop_drains.patch (schematic and layout script) | loop_stability (the margin turns negative) |
 | tests/faults/uncrossed_feedback_pair.patch (schematic and layout script) | bandwidth (the pair latches), and feedback_pair_stability (its loop gain turns negative) as a second entry |
 | tests/faults/crossed_common_centroid.patch (layout script) | LVS of the cascade |
+| tests/faults/stage1_quarter_tail.patch (schematic and layout script) | gain, and model_gain (the model's gain from the block runs) as a second entry |
 
-The fault of the model comes with the model. doc/design_review.rst holds the review of the plan and of the built design, and doc/failures.rst the design failures met so far.
+Fustap has no logic, so it has no logic testbench, OpenROAD flow or logic fault. doc/design_review.rst holds the review of the plan and of the built design, and doc/failures.rst the design failures met so far.
