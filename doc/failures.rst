@@ -64,3 +64,14 @@ The first model bench disagreed with the transistors in three ways before its pa
 #. The loop breaks were ngspice voltage-controlled switches. ngspice keeps a switch open in AC whatever its control, so the "closed" transistor reference ran with every loop open (3.01 nV/rtHz against the noise bench's 3.07 nV/rtHz), and the drive at the feedback gates and sense inputs never arrived. The breaks are now a 1 MH inductor that holds every loop closed at DC, with two resistors that the control section alters between 0.01 ohm and 1 TOhm to close the AC path or hold the far side through 1 F.
 #. Each node's own noise was first taken as its output noise less the node before it times the stage gain. From stage 5 on the difference was smaller than the error of the two terms and came out negative. Each node's noise is now run with the node before it shorted through 1 F, so it holds that node's own noise alone.
 #. The stage offsets were first read with the offset loop open at DC. In a mismatch sample stage 7's node sat at 0.38 V there, where the stages compress, and five samples gave a model offset of -3.12 mV to -0.15 mV against the transistors' -0.33 mV to 0.84 mV. The offsets are now read with every loop closed, with the offset loop's current measured through a 0 V source and its Gm's own offset taken from it. The same five samples then give -0.326 mV to 0.842 mV against -0.327 mV to 0.843 mV.
+
+Sweep against the netlist
+-------------------------
+
+The sweep chooses N = 7 and h = 1.2 as the netlist has them, but 13 uA/um, Vdrop 0.26 V, T = 1.2 and PTAT over rsil (shortfall 0.172), where the netlist was drawn at 14.5 uA/um, 0.26 V, T = 1.2 and T^0.4 over rsil (shortfall 0.427 in the sweep). Three attempts to bring the sweep to the netlist's point were run with ``python3 -m fustap.sweep --point 7 1.2 14.5 0.26 1.2 t04_rsil`` on a copy of the sweep, and none was kept.
+
+#. The bias tree's measured tail ratio at each corner (1.22 at tt, 1.21 at ss_hot, 1.00 at ss_cold, 0.97 at ss_cold_rlow and 1.35 at ff_cold, from the tails bench on the schematic) scaled every current and Vdrop in the sweep. The sweep's figures for the netlist's point came close to the transistors' (37.8 dB at ss_hot against 37.2 dB extracted, 2.70 GHz at tt against 2.72 GHz on the schematic), and the chosen law became T^0.4, but the chosen point moved to 13.0 uA/um, Vdrop 0.24 V and T = 1.0 (shortfall 0.262 against 0.608 for the netlist's point).
+#. The same with the gain, bandwidth and noise targets at the specification's limits instead of the plan's budgets chose 12.5 uA/um, 0.24 V, T = 1.0 and T^0.4, which misses only gm1 at ss_hot.
+#. The same without the headroom targets chose 19 uA/um, 0.32 V, T = 1.6 and PTAT, with a tail 217 mV below its saturation voltage at ss_hot.
+
+In every attempt the sweep's headroom model puts the netlist's point 35 mV below saturation at ss_hot, where the tails bench on the schematic keeps every tail at least 2.2 mV above it. The sweep's first-order tail model (one VDSAT per finger at the reference's current, a fixed VGS per stage) is the cause, and the sweep still departs from the netlist in density, Vdrop and T.

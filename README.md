@@ -86,7 +86,7 @@ The eye is from `make` (the eye bench at tt, cascade and offset loop extracted).
 
 N, h, the current density, Vdrop, the feedback loop gain T and the reference law come from `python3 -m fustap.sweep`, fed with gm, gds, Cgg, Cgd, Cdd and drain noise per micron of sg13_lv_nmos, the 12 um tail finger with its VDSAT, the offset Gm device and the rsil and cap_cmim values that `python3 -m fustap.devices` measures in ngspice at every corner (fustap/data/devices.json, generated). It judges bandwidth at ss_hot, gain at ss_cold_rlow and ss_hot, noise and gm1 at ss_hot and the headroom of every tail at ss_hot and ss_cold_rlow, against the plan's budgets. No point of the grid meets every budget, so the sweep takes the point with the least summed shortfall.
 
-The netlist is not the sweep's choice. The sweep takes every tail at its finger ratio, while the bias tree's level shift moves the tails off it on purpose, and the netlist keeps the stage 2 to 7 widths drawn for a 44 um stage 1 after stage 1 was cut to 40 um for the extracted input capacitance. tests/test_cascade_point.py keeps these differences as six strict expected failures, and signoff/pending lists them.
+The netlist is not the sweep's choice. The sweep takes every tail at its finger ratio, while the bias tree's level shift moves the tails off it on purpose, and the netlist keeps the stage 2 to 7 widths drawn for a 44 um stage 1 after stage 1 was cut to 40 um for the extracted input capacitance. tests/test_cascade_point.py keeps these differences as six strict expected failures, and signoff/pending lists them. doc/failures.rst records three attempts to bring the sweep to the netlist's point, none of which was kept.
 
 | | Chosen point (sweep model) | Plain taper (sweep model) | Netlist's point (sweep model) | Netlist (extracted) |
 |---|---|---|---|---|
