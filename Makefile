@@ -4,12 +4,13 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 EYE_RUN := build/signoff/fustap.sim.eye/spec/eye/tt
 MODEL_RUNS := build/signoff/fustap.sim.model/spec/model
+MODEL_CORNERS := tt,ss_hot,ss_cold,ss_cold_rlow,ff_cold
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := cascade offset_loop
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 
-.PHONY: all setup eye model results gds pictures test pytest signoff sweep devices prbs clean
+.PHONY: all setup eye model prbs15 results gds pictures test pytest signoff sweep devices prbs clean
 
 all: eye
 
@@ -23,9 +24,15 @@ eye: benches/prbs7.inc $(GDS)
 	$(PYTHON) -m fustap.plots eye $(EYE_RUN)/eye.txt doc/eye_tt.png
 
 # model bench at every corner, and the AC plots from its transistor runs and the model's parameters
+# signoff sim empties a bench's folder on each call, so every corner goes in one call
 model: $(GDS)
-	$(SIGNOFF) sim signoff/fustap.toml model
+	$(SIGNOFF) sim signoff/fustap.toml model --corner $(MODEL_CORNERS) --samples 0 -j 5
 	$(PYTHON) -m fustap.plots ac $(MODEL_RUNS) doc/ac_corners.png doc/model_transistors.png
+
+# PRBS15 eyes of the model at every corner with the noise bench's density; needs the tt record of make eye
+prbs15: model
+	$(SIGNOFF) sim signoff/fustap.toml noise --corner $(MODEL_CORNERS) -j 5
+	$(PYTHON) -m fustap.prbs15 --jobs 5
 
 # the datasheet's results table from the last sign-off run of signoff/fustap.toml
 results:

@@ -1,12 +1,17 @@
+import json
+import math
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from fustap import prbs
+from fustap import model, pattern_eye, prbs, prbs15
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 
 
 def level_at(points, time):
@@ -82,3 +87,263 @@ def test_include_round_trip(tmp_path):
 def test_bench_include_is_current():
     committed = (ROOT / "benches" / "prbs7.inc").read_text()
     assert committed == prbs.include_text(prbs.pwl_points())
+
+
+# PRBS15
+
+def test_prbs15_period_and_balance():
+    bits = prbs.prbs15(prbs.PRBS15_PERIOD_BITS + 100)
+    period = bits[:prbs.PRBS15_PERIOD_BITS]
+    assert prbs.PRBS15_PERIOD_BITS == 32767
+    assert sum(period) == 16384
+    assert bits[prbs.PRBS15_PERIOD_BITS:] == period[:100]
+
+    # a shorter period would divide 32767 = 7 x 31 x 151
+    for shift in (1, 7, 31, 151, 217, 1057, 4681):
+        assert period[shift:] + period[:shift] != period
+
+
+def test_prbs15_recurrence():
+    bits = np.array(prbs.prbs15(2000))
+    assert np.array_equal(bits[15:], bits[1:-14] ^ bits[:-15])
+
+
+def test_prbs15_longest_runs():
+    period = prbs.prbs15()
+    text = "".join(map(str, period + period))
+    assert "1" * 15 in text and "1" * 16 not in text
+    assert "0" * 14 in text and "0" * 15 not in text
+
+
+# PRBS15 eyes: pieces of the command
+
+def test_pattern_around_the_period():
+    period = prbs.prbs15()
+    sent = prbs15.pattern(lead=1000, tail=8)
+    assert sent.lead == 1000 and sent.count == 32767
+    assert list(sent.bits[:1000]) == period[-1000:]
+    assert list(sent.bits[1000:1000 + 32767]) == period
+    assert list(sent.bits[-8:]) == period[:8]
+    assert sent.start == prbs.T_START and sent.ui == prbs.UI
+
+
+def test_whole_period_lead_in():
+    sent = prbs15.pattern()
+    assert sent.lead == 32767
+    assert sent.bits[:32767] == sent.bits[32767:2 * 32767]
+
+
+def test_lead_in_longer_than_a_period_fails():
+    with pytest.raises(ValueError):
+        prbs15.pattern(lead=32768)
+
+
+def test_source_samples():
+    bits = [1, 0, 0, 1, 1]
+    step = prbs15.TIME_STEP
+    samples = prbs15.source(bits)
+    time = step * np.arange(len(samples))
+    end = prbs.T_START + 5 * prbs.UI
+    assert step == pytest.approx(12.5e-12)
+    assert end - 1e-18 <= time[-1] < end + 2 * step
+    assert np.all(samples[time <= prbs.T_START] == 0.0)
+
+    middles = np.rint((prbs.T_START + (np.arange(5) + 0.5) * prbs.UI) / step).astype(int)
+    assert samples[middles] == pytest.approx([10e-3, -10e-3, -10e-3, 10e-3, 10e-3])
+    # linear 25 ps edges cross zero half way
+    for edge in (1, 3):
+        halfway = int(round((prbs.T_START + edge * prbs.UI + prbs.EDGE / 2) / step))
+        assert samples[halfway] == pytest.approx(0.0, abs=1e-12)
+    first = int(round(prbs.T_START / step))
+    assert samples[first + 1] == pytest.approx(5e-3)
+
+
+def test_noise_sigma():
+    assert prbs15.noise_sigma(3e-9, 12.5e-12) == pytest.approx(0.6e-3)
+    assert prbs15.noise_sigma(3e-9, 50e-12) == pytest.approx(0.3e-3)
+
+
+def test_noise_density_is_kept():
+    density, step = 3e-9, prbs15.TIME_STEP
+    noise = prbs15.noisy_source(np.zeros(1 << 16), density, 1501)
+    assert np.std(noise) == pytest.approx(prbs15.noise_sigma(density, step), rel=0.01)
+    # one-sided periodogram averaged over 64 pieces
+    pieces = noise.reshape(64, 1024)
+    power = 2 * step / 1024 * np.mean(np.abs(np.fft.rfft(pieces, axis=1)) ** 2, axis=0)
+    frequency = np.fft.rfftfreq(1024, step)
+    inside = (frequency > 1e9) & (frequency < 30e9)
+    assert math.sqrt(np.mean(power[inside])) == pytest.approx(density, rel=0.03)
+
+
+def test_noise_seed():
+    clean = np.linspace(-0.01, 0.01, 1000)
+    first = prbs15.noisy_source(clean, 3e-9, 1501)
+    assert np.array_equal(first, prbs15.noisy_source(clean, 3e-9, 1501))
+    assert not np.array_equal(first, prbs15.noisy_source(clean, 3e-9, 1502))
+    assert len(prbs15.SEEDS) == len(set(prbs15.SEEDS.values())) == len(prbs15.CORNERS)
+
+
+def test_record_with_noise_differs():
+    parameters = model.from_dict(tiny_parameters())
+    bits = prbs.prbs7(20)
+    quiet = prbs15.run_record((parameters, bits, None, None))
+    loud = prbs15.run_record((parameters, bits, 3e-9, 1501))
+    assert len(quiet) == len(loud) == len(prbs15.source(bits))
+    assert np.all(np.isfinite(loud))
+    assert 0 < np.std(loud - quiet) < 0.05 * np.ptp(quiet)
+    assert np.array_equal(loud, prbs15.run_record((parameters, bits, 3e-9, 1501)))
+
+
+def fake_result(corner, height=600.0, errors=0, noisy_errors=0, opening=580.0):
+    return {
+        "latency": 1e-10, "height_mv": height, "ddj_ui": 0.0123, "bit_errors": errors,
+        "noisy_bit_errors": noisy_errors, "noisy_height_mv": height - 5, "sigma_mv": 1.25, "q": 7.0345,
+        "opening_mv": opening, "density": 3.0681e-9, "seed": prbs15.SEEDS[corner],
+    }
+
+
+def fake_results(**changes):
+    results = {corner: fake_result(corner) for corner in prbs15.CORNERS}
+    for corner, values in changes.items():
+        results[corner].update(values)
+    return results
+
+
+def row_of(text, corner):
+    lines = text.splitlines()
+    first = lines.index(f"   * - {corner}")
+    return [line.strip()[2:] for line in lines[first + 1:first + 9]]
+
+
+def test_results_text():
+    results = fake_results(ss_hot={"opening_mv": 412.5})
+    text = prbs15.results_text(results, {"height_mv": 733.2, "ddj_ui": 0.0043},
+                               {"height_mv": 780.7, "ddj_ui": 0.0103})
+    lines = text.splitlines()
+    assert lines[0] == ".. generated by python3 -m fustap.prbs15, do not edit"
+    assert "model" in lines[2].lower()
+    for corner in prbs15.CORNERS:
+        assert row_of(text, corner)[-1] == str(prbs15.SEEDS[corner])
+    assert row_of(text, "ss_hot") == ["600.0", "0.0123", "0", "0", "1.25", "412.5", "3.068", "1502"]
+    assert "least opening is at ss_hot (412.5 mV)" in text
+    assert "flat" in text and "approximation" in text
+    assert "extracted cascade and offset loop" in text
+    assert "schematic bias tree and output stage" in text
+    assert "-47.5" in text and "-0.0060" in text
+
+
+def test_failing_corner_is_written():
+    results = fake_results(ss_cold_rlow={"height_mv": -20.0, "bit_errors": 3, "noisy_bit_errors": 7,
+                                         "opening_mv": -37.6})
+    text = prbs15.results_text(results, {"height_mv": 733.2, "ddj_ui": 0.0043},
+                               {"height_mv": 780.7, "ddj_ui": 0.0103})
+    assert row_of(text, "ss_cold_rlow")[:6] == ["-20.0", "0.0123", "3", "7", "1.25", "-37.6"]
+    assert "closes or has bit errors at ss_cold_rlow" in text
+    assert "least opening is at ss_cold_rlow" in text
+
+
+def test_eye_plot(tmp_path):
+    sent = pattern_eye.Pattern(bits=tuple(prbs.prbs7(140)), start=prbs.T_START, lead=5, count=127)
+    record = prbs15.source(sent.bits)
+    result = pattern_eye.measure_with_noise(record, record, prbs15.TIME_STEP, sent, 1e-12,
+                                            first_time=prbs15.TIME_STEP)
+    path = tmp_path / "eye.png"
+    prbs15.eye_plot(path, record, sent, result, "tt")
+    from matplotlib import image
+    assert image.imread(path).shape[:2] == (320, 500)
+
+
+# PRBS15 eyes: inputs
+
+def tiny_parameters(corner="tt"):
+    stage = {"gm": 0.01, "g": 0.002, "c": 1e-13, "limit": 0.001, "noise": 0.0, "offset": 0.0}
+    return {"corner": corner, "input_capacitance": 0.0, "noise_frequency": 1e9,
+            "stages": [dict(stage)], "output": dict(stage), "pairs": [], "loop": None}
+
+
+def ideal_eye_record(path):
+    times, volts = zip(*prbs.pwl_points())
+    time = np.arange(0.0, prbs.T_STOP + 1e-10, 10e-12)
+    value = np.interp(time, times, volts)
+    rows = [" time v(outp)-v(outn)"] + [f" {t:.8e} {v:.8e}" for t, v in zip(time, value)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def build_folder(root, noise_case="noise_run.log", eye_record=True, corner_in_file=None):
+    for corner in prbs15.CORNERS:
+        folder = root / prbs15.MODEL_RUNS / corner
+        folder.mkdir(parents=True)
+        (folder / "model_parameters.json").write_text(json.dumps(tiny_parameters(corner_in_file or corner)))
+        noise = root / prbs15.NOISE_RUNS / corner
+        noise.mkdir(parents=True)
+        shutil.copy(CASES / (noise_case if corner == "ss_cold" else "noise_run.log"), noise / "run.log")
+    if eye_record:
+        (root / prbs15.EYE_RECORD).parent.mkdir(parents=True)
+        ideal_eye_record(root / prbs15.EYE_RECORD)
+    return root
+
+
+def test_read_noise_density(tmp_path):
+    (tmp_path / "tt").mkdir()
+    shutil.copy(CASES / "noise_run.log", tmp_path / "tt" / "run.log")
+    assert prbs15.read_noise_density(tmp_path, "tt") == pytest.approx(3.0680971806e-9, rel=1e-10)
+
+
+def test_missing_noise_log_fails(tmp_path):
+    with pytest.raises(ValueError, match="run.log"):
+        prbs15.read_noise_density(tmp_path, "tt")
+
+
+def test_read_inputs(tmp_path):
+    corners, transistor = prbs15.read_inputs(build_folder(tmp_path))
+    assert list(corners) == list(prbs15.CORNERS)
+    parameters, density = corners["ss_hot"]
+    assert parameters.corner == "ss_hot"
+    assert density == pytest.approx(3.0680971806e-9)
+    assert transistor["height_mv"] == pytest.approx(20.0, rel=0.01)
+    assert transistor["bit_errors"] == 0
+
+
+NOISE_GARBLED = ["noise_no_figure.log", "noise_two_figures.log", "noise_text.log", "noise_nan.log",
+                 "noise_negative.log", "noise_error.log", "noise_empty.log"]
+
+
+@pytest.mark.parametrize("name", NOISE_GARBLED)
+def test_garbled_noise_log_fails(tmp_path, name):
+    with pytest.raises(ValueError, match="ss_cold"):
+        prbs15.read_inputs(build_folder(tmp_path, noise_case=name))
+
+
+def test_parameters_of_another_corner_fail(tmp_path):
+    with pytest.raises(ValueError, match="for ff_cold"):
+        prbs15.read_inputs(build_folder(tmp_path, corner_in_file="ff_cold"))
+
+
+def run_prbs15(build, doc):
+    return subprocess.run([sys.executable, "-m", "fustap.prbs15", "--build", str(build), "--doc", str(doc)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def assert_command_refused(build, doc, words):
+    result = run_prbs15(build, doc)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert words in result.stderr
+    assert not (doc / "prbs15_eyes.rst").exists() and not (doc / "prbs15_eye.png").exists()
+
+
+def test_command_without_runs_fails(tmp_path):
+    (tmp_path / "doc").mkdir()
+    assert_command_refused(tmp_path / "build", tmp_path / "doc", "model_parameters.json")
+
+
+def test_command_without_transistor_eye_fails(tmp_path):
+    (tmp_path / "doc").mkdir()
+    build = build_folder(tmp_path / "build", eye_record=False)
+    assert_command_refused(build, tmp_path / "doc", "make eye")
+
+
+def test_command_with_garbled_noise_fails(tmp_path):
+    (tmp_path / "doc").mkdir()
+    build = build_folder(tmp_path / "build", noise_case="noise_text.log")
+    assert_command_refused(build, tmp_path / "doc", "input_noise_nv")
