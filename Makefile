@@ -50,7 +50,9 @@ build/gds/%.gds: layout/%.tcl
 pictures: $(GDS)
 	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/picture.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
-test: pytest signoff
+# pytest runs beside the sign-off, which keeps CI under its 30 minutes
+test:
+	$(MAKE) --no-print-directory -j 2 --output-sync=line pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

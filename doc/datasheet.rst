@@ -125,9 +125,7 @@ The model bench (``python3 -m fustap.model_bench``, bench model in signoff/fusta
 
    Gain near the band edge at every corner, transistors (solid, extracted core) and model (dashed), from ``make model``.
 
-PRBS15 at 2.5 Gb/s is 13 us of data, too long for the transistor-level eye, so the model runs it (``make prbs15``). The source is 20 mVpp with 25 ps edges, and the transistor noise of the noise bench at the same corner is added at the input as seeded Gaussian noise, its 1 GHz density taken as flat. doc/prbs15_eyes.rst holds the eye height, jitter, bit errors and vertical opening at a bit error rate of 1e-12 at every corner, and the comparison with the transistor PRBS7 eye at tt.
-
-.. include:: prbs15_eyes.rst
+PRBS15 at 2.5 Gb/s is 13 us of data, too long for the transistor-level eye, so the model runs it (``make prbs15``). The source is 20 mVpp with 25 ps edges, and the transistor noise of the noise bench at the same corner is added at the input as seeded Gaussian noise, its 1 GHz density taken as flat. The datasheet's error rate is 1e-12. doc/prbs15_eyes.rst holds the eye height, jitter, bit errors and vertical opening at that rate at every corner, and the comparison with the transistor PRBS7 eye at tt. PRBS15_SUMMARY
 
 .. figure:: prbs15_eye.png
 
