@@ -121,6 +121,8 @@ fustap/model.py describes Fustap in its own equations. Every voltage is differen
 
 The model bench (``python3 -m fustap.model_bench``, bench model in signoff/fustap.toml) simulates the four blocks joined as in the top level at the corner under test, through the same header and netlist as every other bench. benches/model_ac.sp opens the feedback pairs and the offset loop for AC with a 1 MH inductor that keeps them closed at DC, then measures each node's impedance by current injection, each stage's gain from the source, each feedback pair's and the offset Gm's transconductance by driving their gates, and each node's own noise at 1 GHz with the node before it shorted. benches/model_dc.sp measures each stage's and feedback pair's fully switched current with 0.4 V of drive, and the stage offsets from the closed-loop DC state with the offset loop's current measured. The bench writes the parameters to model_parameters.json in its run folder, then prints the model's figures beside the transistor figures of the same run (the whole amplifier's AC, .noise and DC offset with every loop closed).
 
+In the sign-off run the model's bandwidth is within 3.6 % of the transistors' at every corner (model_agreement, worst at ff_cold), its gain within 0.02 dB, its noise within 1.1 % and its lower cutoff within 1.4 %. The model reads the bandwidth low at every corner. It holds each node's capacitance at its 1 GHz value, and in the block runs at tt the nodes' capacitance still falls by 1 % to 12 % between 1 GHz and 2 GHz (most at the output node), which the model leaves out. Over five mismatch samples at tt (model_offset) the model's residual offset follows the transistors' of the same samples to within 2 uV, because both come from the same closed-loop DC state, and spans -1.36 mV to 1.52 mV (3 sigma).
+
 .. figure:: model_transistors.png
 
    Gain near the band edge at every corner, transistors (solid, extracted core) and model (dashed), from ``make model``.

@@ -54,6 +54,19 @@ def corner_runs(folder):
     return runs
 
 
+def save_gain_plot(plt, figure, axes, low, title, path):
+    axes.set_xlim(low, 20e9)
+    axes.set_ylim(10, 40)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain (dB)")
+    axes.set_title(title, fontsize=8)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def ac_corners(folder, corners_path, model_path):
     import matplotlib
     matplotlib.use("Agg")
@@ -65,16 +78,8 @@ def ac_corners(folder, corners_path, model_path):
     figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
     for corner, (frequency, closed, _) in runs.items():
         axes.semilogx(frequency, 20 * np.log10(np.abs(closed)), linewidth=1.0, label=corner)
-    axes.set_xlim(1e3, 20e9)
-    axes.set_ylim(10, 40)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("gain (dB)")
-    axes.set_title("Differential gain into 2 x 40 fF, cascade and offset loop extracted", fontsize=8)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(corners_path)
-    plt.close(figure)
+    save_gain_plot(plt, figure, axes, 1e3, "Differential gain into 2 x 40 fF, cascade and offset loop extracted",
+                   corners_path)
 
     # model against the transistors near the band edge
     figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
@@ -85,16 +90,7 @@ def ac_corners(folder, corners_path, model_path):
                       label=f"{corner}")
         axes.semilogx(frequency[band], 20 * np.log10(np.abs(model.transfer(parameters, frequency[band]))),
                       color=colour, linewidth=1.0, linestyle="--")
-    axes.set_xlim(100e6, 20e9)
-    axes.set_ylim(10, 40)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("gain (dB)")
-    axes.set_title("Transistors (solid, extracted core) and model (dashed)", fontsize=8)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(model_path)
-    plt.close(figure)
+    save_gain_plot(plt, figure, axes, 100e6, "Transistors (solid, extracted core) and model (dashed)", model_path)
 
 
 USAGE = "usage: python3 -m fustap.plots eye RECORD PNG | ac MODEL_RUNS CORNERS_PNG MODEL_PNG"

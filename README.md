@@ -74,9 +74,11 @@ Figures are from the sign-off run `signoff run signoff/fustap.toml` with the cas
 | Feedback pairs' least phase margin (project row) | at least 45 deg | 121 deg | 122 deg | 116 deg | ss_hot |
 | Data-dependent jitter (stretch) | at most 0.15 UI | 0.010 UI | 0.010 UI | 0.023 UI | ss_hot |
 | Lower cutoff (stretch) | at most 1 MHz | 0.21 MHz | 0.21 MHz | 0.30 MHz | ff_cold |
-| Model bandwidth error | at most 10 % | not run | MODEL_TT | MODEL_WORST | MODEL_WHERE |
+| Model bandwidth error (model against the transistor AC) | at most 10 % | not run | 2.65 % | 3.57 % | ff_cold |
 
 Gain, bandwidth, input capacitance, noise and eye height are also run with the input common mode at both ends of its window (vdd - 0.30 V and vdd - 0.20 V). On the extracted core the worst figures there are 30.2 dB, 1.81 GHz, 3.88 nV/rtHz and 544 mV with the common mode 50 mV low (at ss_cold_rlow, ss_hot, ss_hot and ss_cold_rlow) and 93.4 fF with it 50 mV high (ff_cold). The input capacitance at 0 C and 100 C at every corner reaches 96.2 fF (ff_cold at 100 C). The offset at every corner (50 samples each) reaches -1.39 mV to 1.61 mV (3 sigma, ss_cold_rlow). Five mismatch samples at ss_hot and ss_cold_rlow give an eye height of at least 533 mV and jitter of at most 0.061 UI. With every route load between blocks doubled, the bandwidth at ss_hot is 1.70 GHz, below 1.8 GHz (stretch row). A schematic-only run of every tail (signoff/schematic.toml) keeps each tail at least 2.2 mV above its saturation voltage at every corner and both ends of the window.
+
+The model bench fits the behavioural model to block runs of the same netlists at each corner (doc/datasheet.rst, Behavioural model). Against the transistors of the same run its gain is within 0.02 dB, its noise within 1.1 % and its lower cutoff within 1.4 % at every corner, and its worst figures are 30.36 dB (ss_cold_rlow) and 3.84 nV/rtHz (ss_hot). Over five mismatch samples at tt its residual offset spans -1.36 mV to 1.52 mV (3 sigma).
 
 Every binding row is met on the extracted core, but two with little to spare. The bandwidth at ss_hot is 1 % above its row with the common mode 50 mV low, and the gain at ss_cold_rlow 0.17 dB above its row there, and the two bind against each other through the feedback pairs' loop gain. The stretch row with doubled routes is missed, so the top-level routes must stay near their estimate. doc/failures.rst records how extraction first cost 11 % of bandwidth and 11 fF of input capacitance and how the design was reworked.
 
