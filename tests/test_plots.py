@@ -9,6 +9,7 @@ from test_model_bench import FREQUENCY, write_complex
 
 ROOT = Path(__file__).resolve().parent.parent
 
+
 def model_runs(folder, skip=None):
     for corner in plots.CORNERS:
         if corner == skip:
