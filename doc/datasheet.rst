@@ -127,7 +127,9 @@ In the sign-off run the model's bandwidth is within 3.6 % of the transistors' at
 
    Gain near the band edge at every corner, transistors (solid, extracted core) and model (dashed), from ``make model``.
 
-PRBS15 at 2.5 Gb/s is 13 us of data, too long for the transistor-level eye, so the model runs it (``make prbs15``). The source is 20 mVpp with 25 ps edges, and the transistor noise of the noise bench at the same corner is added at the input as seeded Gaussian noise, its 1 GHz density taken as flat. The datasheet's error rate is 1e-12. doc/prbs15_eyes.rst holds the eye height, jitter, bit errors and vertical opening at that rate at every corner, and the comparison with the transistor PRBS7 eye at tt. PRBS15_SUMMARY
+PRBS15 at 2.5 Gb/s is 13 us of data, too long for the transistor-level eye, so the model runs it (``make prbs15``). The source is 20 mVpp with 25 ps edges, and the transistor noise of the noise bench at the same corner is added at the input as seeded Gaussian noise, its 1 GHz density taken as flat. The datasheet's error rate is 1e-12. doc/prbs15_eyes.rst holds the eye height, jitter, bit errors and vertical opening at that rate at every corner, and the comparison with the transistor PRBS7 eye at tt.
+
+Every corner is free of bit errors with and without the noise. The eye height runs from 501 mV (ss_cold_rlow) to 776 mV (ss_hot), the jitter reaches 0.051 UI (ss_hot), and the least vertical opening at 1e-12 is 479 mV at ss_cold_rlow, where the gain is lowest and the output noise largest (1.6 mV rms). On the PRBS7 source of the eye bench at tt the model gives 733 mV and 0.004 UI against the transistors' 781 mV and 0.010 UI, 47.6 mV less eye height. The model limits each pair with a tanh, which approaches the switched current more slowly than a square-law pair (where such a pair has switched fully, at about 1.4 I/gm, the tanh gives 0.89 of the current). That is the likely cause of the lower eye, but no run isolated it.
 
 .. figure:: prbs15_eye.png
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who reported only faults they could show with a failing case. A second reading of the plan added cases 14 and 15. The design as built departs from the plan (neutralisation on every stage, seven stages at h = 1.2, a 0.6 mA output stage, a lightly degenerated Gm pair, a level-shifted reference device, split wire loads), so it was reviewed again by a reviewer who had only the requirements and the built design. That review, which ran its own ngspice cases on the schematic, gave cases 19 to 23. The table keeps each case, its severity, the fix taken into the design and the test or run that covers it. A run named here is a row of ``signoff run signoff/fustap.toml``. Figures quoted in cases 1 to 23 are from the schematic of their time, and the rows named as tests now run on the extracted cascade and offset loop, except tail_headroom, which reads the schematic by instance name. Entries marked pending wait for a part that is not built yet and stand in signoff/pending.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and who reported only faults they could show with a failing case. A second reading of the plan added cases 14 and 15. The design as built departs from the plan (neutralisation on every stage, seven stages at h = 1.2, a 0.6 mA output stage, a lightly degenerated Gm pair, a level-shifted reference device, split wire loads), so it was reviewed again by a reviewer who had only the requirements and the built design. That review, which ran its own ngspice cases on the schematic, gave cases 19 to 23. The table keeps each case, its severity, the fix taken into the design and the test or run that covers it. A run named here is a row of ``signoff run signoff/fustap.toml``. Figures quoted in cases 1 to 23 are from the schematic of their time, and the rows named as tests now run on the extracted cascade and offset loop, except tail_headroom, which reads the schematic by instance name. Every part that a case waited for is now built.
 
 Plan review
 -----------
@@ -44,7 +44,7 @@ Plan review
      - The filter's rhigh, the Gm drains and the rsil body capacitance were left out of the sweep, 10 to 20 % of bandwidth.
      - serious
      - The sweep carries every one of these loads and the output stage pole. The rhigh at the sense end has a short head segment so its body capacitance stays off stage 7.
-     - bandwidth against the sweep's prediction (README); model_agreement pending with the model
+     - bandwidth against the sweep's prediction (README); model_agreement, whose block runs carry these loads as the extracted netlists hold them (3.6 % at worst)
    * - 7
      - At ss and 0 C the stage Vgs leaves the tail about 0.11 V at 1.08 V, and the Gm current lowers the stage 1 output further.
      - serious
