@@ -4,6 +4,7 @@ import pytest
 from fustap import pattern_eye
 from fustap.pattern_eye import Pattern
 from fustap.prbs import EDGE, PERIOD_BITS, T_START, UI, prbs7
+from test_eye import nrz as eye_record
 
 STEP = UI / 32
 LEAD = 40
@@ -15,21 +16,10 @@ WINDOW = np.arange(LEAD, LEAD + PERIOD_BITS)
 
 def nrz(levels, latency, rise_shift=0.0, fall_shift=0.0, bits_sent=len(BITS), first_time=0.0):
     """Uniformly sampled record with one level per bit, linear edges and a fixed latency."""
-    times, values = [0.0], [0.0]
-    previous = 0.0
-    for index, level in enumerate(levels):
-        if level == previous:
-            continue
-        shift = rise_shift if level > previous else fall_shift
-        start = T_START + index * UI + latency + shift
-        times += [start, start + EDGE]
-        values += [previous, level]
-        previous = level
     stop = T_START + bits_sent * UI
-    times.append(stop)
-    values.append(previous)
+    time, value = eye_record(levels, latency, rise_shift, fall_shift, stop=stop)
     grid = first_time + STEP * np.arange(int((stop - first_time) / STEP) + 1)
-    return np.interp(grid, times, values)
+    return np.interp(grid, time, value)
 
 
 def levels(one=0.3, zero=-0.3):
