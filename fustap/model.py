@@ -6,7 +6,7 @@ currents, so a stage's node has the impedance of one side, 1 / (g + sC).
 
 import json
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -48,7 +48,6 @@ class Parameters:
     input_capacitance: float = 0.0
     noise_frequency: float = 1e9
     corner: str = ""
-    extra: dict = field(default_factory=dict, compare=False)
 
     def pair_at(self, index):
         for pair in self.pairs:
@@ -233,10 +232,14 @@ def open_loop_offset(parameters):
     return float(np.real(total))
 
 
+def closed_loop_offset(parameters):
+    """DC of the last cascade node with the offset loop closed."""
+    return open_loop_offset(parameters) / (1 + float(np.real(offset_loop_gain(parameters, 0.0))))
+
+
 def residual_offset(parameters):
     """Input-referred offset with the loop closed: the DC output over the gain at 100 MHz."""
-    last_node = open_loop_offset(parameters) / (1 + float(np.real(offset_loop_gain(parameters, 0.0))))
-    output = stage_gain(parameters.output, 0.0) * (last_node + parameters.output.offset)
+    output = stage_gain(parameters.output, 0.0) * (closed_loop_offset(parameters) + parameters.output.offset)
     return float(np.real(output)) / abs(transfer(parameters, GAIN_FREQUENCY))
 
 
@@ -246,9 +249,8 @@ def dc_state(parameters):
     """Node voltages at zero input, linear, with the stage offsets and every loop closed."""
     cascade_nodes = []
     previous = 0.0
-    loop_gain = float(np.real(offset_loop_gain(parameters, 0.0)))
     # Solve for the last node first, then walk the chain with the loop's current known.
-    last = open_loop_offset(parameters) / (1 + loop_gain)
+    last = closed_loop_offset(parameters)
     sense_current = 0.0
     if parameters.loop is not None:
         sense_current = parameters.loop.gm * (last + parameters.loop.offset)
@@ -319,7 +321,7 @@ class Waveform:
             node = state[index]
             result[index] = (self.limit[index] * tanh(self.gain[index] * (previous + self.offset[index]))
                              - self.decay[index] * node)
-            previous = node if index < count else previous
+            previous = node
         for index, gain, limit in self.pairs:
             result[index] -= limit * tanh(gain * state[index + 1])
         if self.loop is not None:

@@ -174,11 +174,9 @@ def extract(folder, ac, dc):
         # the pair's drains pull against its gates' sign, so -v / Z is its gm
         gm = -transconductance(frequency, driven, impedances[stage - 1])
         swing = half_swing(need(dc, f"high_f{stage}"), need(dc, f"low_f{stage}"))
+        if gm <= 0:
+            raise RuntimeError(f"feedback pair at stage {stage} does not feed back negatively")
         pairs.append({"stage": stage, "gm": gm, "limit": stages[stage - 1]["g"] * abs(swing)})
-        # the pair's extra current adds to the stage's own when the stage switches with its pair balanced
-    for pair in pairs:
-        if pair["gm"] <= 0:
-            raise RuntimeError(f"feedback pair at stage {pair['stage']} does not feed back negatively")
 
     # stage 1's node is resistive below 1 MHz, where the filter is fitted
     grid, sensed = read_complex(folder / "sense.txt")
@@ -201,8 +199,8 @@ def extract(folder, ac, dc):
 
 def input_capacitance(frequency, source_gain):
     """Per-side capacitance from the input node over the source: 1 / (1 + j w 50 C)."""
-    value = at(frequency, 1.0 / source_gain, NOISE_FREQUENCY)
-    return float(np.imag(value)) / (2 * math.pi * at(frequency, frequency, NOISE_FREQUENCY) * model.SOURCE_OHMS)
+    value = at(frequency, 1.0 / source_gain, CAPACITANCE_FREQUENCY)
+    return float(np.imag(value)) / (2 * math.pi * at(frequency, frequency, CAPACITANCE_FREQUENCY) * model.SOURCE_OHMS)
 
 
 def with_offsets(parameters, input_offset, node_offsets, loop_current):
