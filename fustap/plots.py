@@ -5,11 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
-from fustap import eye, model
+from fustap import devices, eye, model
 from fustap.model_bench import read_complex
 from fustap.prbs import UI
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ss_cold_rlow", "ff_cold")
+CORNERS = tuple(devices.CORNERS)
 
 
 def eye_diagram(record, path, title="PRBS7 eye, 20 mVpp at 2.5 Gb/s, tt, cascade and offset loop extracted"):

@@ -8,14 +8,14 @@ from pathlib import Path
 
 import numpy as np
 
-from fustap import eye, model, pattern_eye
+from fustap import devices, eye, model, pattern_eye
 from fustap.prbs import AMPLITUDE, EDGE, PRBS15_PERIOD_BITS, T_START, UI, prbs7, prbs15, pwl_points
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "signoff"
 DOC = ROOT / "doc"
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ss_cold_rlow", "ff_cold")
+CORNERS = tuple(devices.CORNERS)
 SEEDS = {"tt": 1501, "ss_hot": 1502, "ss_cold": 1503, "ss_cold_rlow": 1504, "ff_cold": 1505}
 TIME_STEP = UI / 32
 LEAD_BITS = PRBS15_PERIOD_BITS

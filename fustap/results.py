@@ -6,8 +6,10 @@ import sys
 import tomllib
 from pathlib import Path
 
+from fustap import devices
+
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ("tt", "ss_hot", "ss_cold", "ss_cold_rlow", "ff_cold")
+CORNERS = tuple(devices.CORNERS)
 HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # rows of the table: name in the configuration, label, number format
@@ -33,32 +35,24 @@ ROWS = (
 )
 
 
+def load(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+
+
 def specifications(config):
     """Every [[spec]] of a configuration and the files it includes, by name."""
-    rows = {}
-    for path in (config, *included(config)):
-        try:
-            with open(path, "rb") as handle:
-                data = tomllib.load(handle)
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise ValueError(f"cannot read {path}: {error}") from error
-        for row in data.get("spec", []):
-            rows[row["name"]] = row
-    return rows
-
-
-def included(config):
-    with open(config, "rb") as handle:
-        data = tomllib.load(handle)
-    name = data.get("include")
-    if name is None:
-        return []
-    return [ROOT / name] if isinstance(name, str) else [ROOT / item for item in name]
+    data = load(config)
+    name = data.get("include", [])
+    sources = [data] + [load(ROOT / item) for item in ([name] if isinstance(name, str) else name)]
+    return {row["name"]: row for source in sources for row in source.get("spec", [])}
 
 
 def drawn_cells(config):
-    with open(config, "rb") as handle:
-        data = tomllib.load(handle)
+    data = load(config)
     return sorted(cell["name"] for cell in data.get("cell", []) if cell.get("layout") and cell.get("parasitics"))
 
 
