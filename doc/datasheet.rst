@@ -57,7 +57,7 @@ Ports
      - differential input, DC coupled, common mode vdd - 0.25 V within 50 mV, driven through 50 ohm per side
    * - outp, outn
      - output
-     - CML output, about 600 mV differential peak-to-peak into 40 fF per side
+     - CML output into 40 fF per side, an eye height of 551 mV to 858 mV differential over the locked corners and up to 1.53 V over the crossed corners
    * - iref
      - input
      - reference current into the pin, sunk by the bias tree (below)
@@ -105,6 +105,8 @@ Results
 The rows are from the sign-off run ``signoff run signoff/fustap.toml``, which CI makes on every landing. Transistor rows simulate the extracted cascade and offset loop (capacitance-only extraction of the drawn blocks) with the bias tree, the output stage and the routes between blocks as schematic and estimates. Model rows come from fustap.model with the parameters that the model bench fits to block runs of the same netlists at the same corner.
 
 Gain, bandwidth, input capacitance, noise and eye height are also run with the input common mode 50 mV above and below its nominal value. There, on the extracted core, the worst figures are 30.2 dB and 544 mV (ss_cold_rlow), 1.81 GHz and 3.88 nV/rtHz (ss_hot), each with the common mode 50 mV low, and 93.4 fF (ff_cold) with it 50 mV high. The input capacitance at 0 C and 100 C at every corner reaches 96.2 fF (ff_cold at 100 C). The offset of 50 samples at every corner reaches -1.39 mV to 1.61 mV (3 sigma, ss_cold_rlow). Five mismatch samples at ss_hot and ss_cold_rlow give an eye height of at least 533 mV and jitter of at most 0.061 UI. With every route load between blocks doubled, the bandwidth at ss_hot falls to 1.70 GHz (a stretch row, missed), so the top-level routes must stay near their estimate.
+
+``make crossed`` ran every block's short benches once, outside CI, at the crossings that the ranges allow: ss, tt and ff each against both rsil and both cap_cmim corners, at 1.08 V and 1.32 V and at 0 C and 100 C (52 points, three times as many where a row also takes the ends of the input window), with the cascade and offset loop extracted. doc/crossed_corners.md holds signoff's tables from that run. Every row of the specification held at every crossing. The gain, bandwidth, noise and eye height are worst at or beside a locked corner (30.35 dB, 1.82 GHz, 3.81 nV/rtHz and 551 mV), and the input capacitance reaches 97.9 fF at ff with rsil wcs, cap_cmim bcs, 100 C and 1.32 V. The currents do not hold their share of the tt current there. At 100 C and 1.08 V the tails of stages 2, 4 and 6, the feedback pairs and the output stage sit below their saturation voltage at tt (-29 mV) and at ff (-106 mV), because the reference device is in triode and the stage 1 tail carries up to 2.4 times its finger ratio. The supply power then reaches 12.4 mW at tt, 100 C and 1.32 V and 17.2 mW at ff, and the eye height spans 551 mV to 1.53 V over the crossings. The case stands on the pending list (crossed_tail_headroom). The offset and model benches were not run at the crossings, nor mos_sf and mos_fs: Fustap has no PMOS, and their NMOS parameters lie between tt and the ss or ff corner.
 
 .. figure:: ac_corners.png
 
@@ -182,5 +184,6 @@ What was not checked
 - Power-up, supply ripple and supply noise were not simulated, and no ESD or pad structure is part of the IP.
 - The transistor eye uses PRBS7 only. PRBS15 runs through the model alone, with the noise taken as flat at its 1 GHz density, and random jitter from noise is not reported.
 - Inputs above 20 mVpp, overload recovery and the lower cutoff's effect on long runs of equal bits were not simulated on transistors.
+- At the crossed corners the tails leave saturation at 100 C and 1.08 V (pending, crossed_tail_headroom), and the offset, the model and mismatch were not run there.
 - Mismatch is run with 50 samples for the offset at every corner, five for the eye at ss_hot and ss_cold_rlow, and five through the model bench at tt. The noise rows come from .noise, and the devices are silent in transient.
 - A loss-of-signal detector and coupling between neighbouring lanes are not part of this IP.

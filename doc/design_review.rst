@@ -270,4 +270,24 @@ Found in the corner and layout work
      - The model runs it with the noise bench's density added, and is compared once with the transistor PRBS7 eye at tt.
      - ``make prbs15``, doc/prbs15_eyes.rst
 
+Crossed corners
+---------------
+
+Each block's short benches were run once, outside CI, at the crossings that the specification's ranges allow (``make crossed``, doc/crossed_corners.md): ss, tt and ff each against both rsil and both cap_cmim corners, at 1.08 V and 1.32 V and at 0 C and 100 C, with the input common mode at its nominal value and at both ends of its window where a row asks for it, and the cascade and offset loop extracted. The ac, input_cap, noise, power, loop, feedback and eye benches, the offset loop's filter bench and the tails bench ran; the offset and model benches did not, because the first needs mismatch samples and the second is no block's bench. mos_sf and mos_fs were not run: Fustap has no PMOS, and their NMOS parameters lie between mos_tt and mos_ss or mos_ff in the kit's corner library. The locked corners are unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 38
+     - At 100 C and 1.08 V, tails sit below their saturation voltage at ff (-106 mV with rsil wcs), at tt (-29 mV) and at ss with rsil bcs (-11 mV). The level-shifted reference device is in triode (VDS 45 mV at ff), so the stage 1 tail carries up to 2.4 times its finger ratio, the power reaches 17.2 mW at ff, 100 C and 1.32 V, and the eye height 1.53 V. Every row of the specification still holds at every crossing. The gain, bandwidth, noise and eye are worst at or beside a locked corner (30.35 dB, 1.82 GHz, 3.81 nV/rtHz and 551 mV, each within 0.2 % of that corner's figure). The input capacitance reaches 97.9 fF at ff with rsil wcs, cap_cmim bcs, 100 C and 1.32 V, against 96.2 fF at ff_cold and 100 C.
+     - serious
+     - None yet. A reference whose drain follows a replica tail node, with the law re-balanced, is the mend (Design failures, Reference device in triode at the hot crossed corners). Listed as crossed_tail_headroom on the pending list.
+     - ``make crossed``: tails bench at every crossing
+
 No layout of the bias tree or the output stage exists, so their routes and the top-level wiring stay estimates. Power-up and supply ripple were not simulated.

@@ -75,3 +75,12 @@ The sweep chooses N = 7 and h = 1.2 as the netlist has them, but 13 uA/um, Vdrop
 #. The same without the headroom targets chose 19 uA/um, 0.32 V, T = 1.6 and PTAT, with a tail 217 mV below its saturation voltage at ss_hot.
 
 In every attempt the sweep's headroom model puts the netlist's point 35 mV below saturation at ss_hot, where the tails bench on the schematic keeps every tail at least 2.2 mV above it. The sweep's first-order tail model (one VDSAT per finger at the reference's current, a fixed VGS per stage) is the cause, and the sweep still departs from the netlist in density, Vdrop and T.
+
+Reference device in triode at the hot crossed corners
+-----------------------------------------------------
+
+``make crossed`` runs every block's short benches once at the crossings that the specification's ranges allow: each MOS corner (ss, tt, ff) against both rsil and both cap_cmim corners, each at 1.08 V and 1.32 V and at 0 C and 100 C, with the cascade and offset loop extracted (doc/crossed_corners.md). Every row of the specification held there. The tails bench on the schematic did not: at 100 C and 1.08 V, and nowhere else, tails sat below their saturation voltage at ff (-106 mV with rsil wcs, -85 mV with rsil bcs), at tt (-26 mV, and -29 mV with rsil wcs) and at ss with rsil bcs (-11 mV). The worst tails are those of stages 2, 4 and 6, the feedback pairs and the output stage.
+
+Cause: the bias tree's level shift (140 um of rsil in series with the reference device's drain) holds the reference device's VDS at its VGS less a drop that grows with T^0.4. The reference device runs in weak inversion (VGS 0.25 V to 0.39 V), so its VDS is already below its saturation voltage at tt (0.126 V against 0.137 V) and at ss_hot (0.103 V against 0.161 V), and at ff, 100 C and 1.08 V it falls to 45 mV (an operating-point run of a copy of the tails bench that also prints the reference device, at five locked corners and four crossings). The stage 1 tail then carries 1.44 times its finger ratio at tt, 100 C and 1.08 V, up to 2.1 times at ff and up to 2.4 times at ff and 1.32 V (tails bench, which prints the stage 1 tail's ratio alone). The larger Vdrop pulls every stage's common mode down onto the next tail. The same current takes the supply power to 17.2 mW (ff, rsil bcs, 100 C, 1.32 V) and the eye height to 1.53 V. The power row holds at the typical corner only, and nothing in the specification bounds the swing.
+
+No fix was taken. The mend is a reference device whose drain follows a replica of a stage's common mode less its input device's VGS, so that every tail stays at its finger ratio. That moves the current at every corner. By arithmetic on the ratios that the tails bench measures (not a run), a ratio held near 1.06 with a law near PTAT would keep the netlist's currents at ss_hot and ss_cold and lower those at tt and ff_cold by about 13 % and 26 %, and the trade between the gain at ss_cold_rlow and the bandwidth at ss_hot would have to be run again. The replica needs a follower above the reference device, because the reference device's VGS (0.3 V) is below the tails' VDS at the fast corners. That makes the bias tree a feedback loop that carries the 12 pF of tail gates, and it needs its own stability bench. The case stays on the pending list as crossed_tail_headroom.
