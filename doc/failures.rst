@@ -83,4 +83,9 @@ Reference device in triode at the hot crossed corners
 
 Cause: the bias tree's level shift (140 um of rsil in series with the reference device's drain) holds the reference device's VDS at its VGS less a drop that grows with T^0.4. The reference device runs in weak inversion (VGS 0.25 V to 0.39 V), so its VDS is already below its saturation voltage at tt (0.126 V against 0.137 V) and at ss_hot (0.103 V against 0.161 V), and at ff, 100 C and 1.08 V it falls to 45 mV (an operating-point run of a copy of the tails bench that also prints the reference device, at five locked corners and four crossings). The stage 1 tail then carries 1.44 times its finger ratio at tt, 100 C and 1.08 V, up to 2.1 times at ff and up to 2.4 times at ff and 1.32 V (tails bench, which prints the stage 1 tail's ratio alone). The larger Vdrop pulls every stage's common mode down onto the next tail. The same current takes the supply power to 17.2 mW (ff, rsil bcs, 100 C, 1.32 V) and the eye height to 1.53 V. The power row holds at the typical corner only, and nothing in the specification bounds the swing.
 
-No fix was taken. The mend is a reference device whose drain follows a replica of a stage's common mode less its input device's VGS, so that every tail stays at its finger ratio. That moves the current at every corner. By arithmetic on the ratios that the tails bench measures (not a run), a ratio held near 1.06 with a law near PTAT would keep the netlist's currents at ss_hot and ss_cold and lower those at tt and ff_cold by about 13 % and 26 %, and the trade between the gain at ss_cold_rlow and the bandwidth at ss_hot would have to be run again. The replica needs a follower above the reference device, because the reference device's VGS (0.3 V) is below the tails' VDS at the fast corners. That makes the bias tree a feedback loop that carries the 12 pF of tail gates, and it needs its own stability bench. The case stays on the pending list as crossed_tail_headroom.
+No fix was taken. The mend is a reference device whose drain follows a replica of a stage's common mode less its input device's VGS, so that every tail stays at its finger ratio. By arithmetic on the ratios that the tails bench measures (not a run), a ratio held near 1.06 with a law near PTAT would keep the netlist's currents at ss_hot and ss_cold and lower those at tt and ff_cold by about 13 % and 26 %. The replica needs a follower above the reference device, because the reference device's VGS (0.3 V) is below the tails' VDS at the fast corners. Two trial bias trees were run in a copy of the project, each with a PTAT law in the bench reference, on the schematic (a copy of the tails bench that also prints the reference device's VDS, and the ac bench), and neither was kept.
+
+#. A replica input device (6 um) between the iref node and the reference device's drain, its gate on a replica of stage 1's output common mode (two unit fingers from the mirror gate through 352 um of rsil), a follower from the iref node to the mirror gate and 5 pF on the iref node. The replica's current comes from the same gate, so the loop has a second state (gate high, replica common mode at ground, replica device off), and the operating point settled there at tt, ss_hot, ss_cold and ss_cold_rlow.
+#. The same with the replica common mode from an rhigh divider at 0.75 of vdd. The stage 1 tail then sat at 1.03 to 1.08 of its finger ratio over every crossing, and at the nominal input common mode every tail held its saturation voltage at 100 C and 1.08 V at tt and ff, but at ss with rsil bcs the least sat 18 mV below it. The ac bench gave 2.09 GHz at ss_hot (2.13 GHz with the netlist's bias tree) and 30.5 dB at ss_cold_rlow, but 29.2 dB at ff_cold (35.7 dB with the netlist's bias tree): with the ratio held, the cold ff corner loses about a quarter of its current (by the same arithmetic), which lowers Vdrop in every stage.
+
+The netlist's level shift gives the fast corners more current than the slow ones, which holds the gain at ff_cold; a replica reference needs that from its law or its replica, with its start-up and its loop's stability shown. The case stays on the pending list as crossed_tail_headroom.
