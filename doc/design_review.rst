@@ -287,7 +287,7 @@ Each block's short benches were run once, outside CI, at the crossings that the 
    * - 38
      - At 100 C and 1.08 V, tails sit below their saturation voltage at ff (-106 mV with rsil wcs), at tt (-29 mV) and at ss with rsil bcs (-11 mV). The level-shifted reference device is in triode (VDS 45 mV at ff), so the stage 1 tail carries up to 2.4 times its finger ratio, the power reaches 17.2 mW at ff, 100 C and 1.32 V, and the eye height 1.53 V. Every row of the specification still holds at every crossing. The gain, bandwidth, noise and eye are worst at or beside a locked corner (30.35 dB, 1.82 GHz, 3.81 nV/rtHz and 551 mV, each within 0.2 % of that corner's figure). The input capacitance reaches 97.9 fF at ff with rsil wcs, cap_cmim bcs, 100 C and 1.32 V, against 96.2 fF at ff_cold and 100 C.
      - serious
-     - None yet. A reference whose drain follows a replica tail node, with the law re-balanced, is the mend (Design failures, Reference device in triode at the hot crossed corners). Listed as crossed_tail_headroom on the pending list.
+     - None yet. The mend is a reference whose drain follows a replica tail node, with the law re-balanced. Two trials of it on the schematic were not kept: one had a second operating state, the other held the tails at 1.03 to 1.08 of their ratio but gave 29.2 dB at ff_cold (Design failures, Reference device in triode at the hot crossed corners). Listed as crossed_tail_headroom on the pending list.
      - ``make crossed``: tails bench at every crossing
 
 No layout of the bias tree or the output stage exists, so their routes and the top-level wiring stay estimates. Power-up and supply ripple were not simulated.
