@@ -273,7 +273,7 @@ Found in the corner and layout work
 Crossed corners
 ---------------
 
-Each block's short benches were run once, outside CI, at the crossings that the specification's ranges allow (``make crossed``, doc/crossed_corners.md): ss, tt and ff each against both rsil and both cap_cmim corners, at 1.08 V and 1.32 V and at 0 C and 100 C, with the input common mode at its nominal value and at both ends of its window where a row asks for it, and the cascade and offset loop extracted. The ac, input_cap, noise, power, loop, feedback and eye benches, the offset loop's filter bench and the tails bench ran; the offset and model benches did not, because the first needs mismatch samples and the second is no block's bench. mos_sf and mos_fs were not run: Fustap has no PMOS, and their NMOS parameters lie between mos_tt and mos_ss or mos_ff in the kit's corner library. The locked corners are unchanged.
+Each block's short benches were run once, outside CI, at the crossings that the specification's ranges allow (``make crossed``, doc/crossed_corners.md). These are ss, tt and ff, each against both rsil and both cap_cmim corners, at 1.08 V and 1.32 V and at 0 C and 100 C, with the input common mode at its nominal value and at both ends of its window where a row asks for it, and the cascade and offset loop extracted. The ac, input_cap, noise, power, loop, feedback and eye benches, the offset loop's filter bench and the tails bench ran. The offset and model benches did not, because the first needs mismatch samples and the second is no block's bench. mos_sf and mos_fs were not run, because Fustap has no PMOS and their NMOS parameters lie between mos_tt and mos_ss or mos_ff in the kit's corner library. The locked corners are unchanged.
 
 .. list-table::
    :header-rows: 1

@@ -88,4 +88,4 @@ No fix was taken. The mend is a reference device whose drain follows a replica o
 #. A replica input device (6 um) between the iref node and the reference device's drain, its gate on a replica of stage 1's output common mode (two unit fingers from the mirror gate through 352 um of rsil), a follower from the iref node to the mirror gate and 5 pF on the iref node. The replica's current comes from the same gate, so the loop has a second state (gate high, replica common mode at ground, replica device off), and the operating point settled there at tt, ss_hot, ss_cold and ss_cold_rlow.
 #. The same with the replica common mode from an rhigh divider at 0.75 of vdd. The stage 1 tail then sat at 1.03 to 1.08 of its finger ratio over every crossing, and at the nominal input common mode every tail held its saturation voltage at 100 C and 1.08 V at tt and ff, but at ss with rsil bcs the least sat 18 mV below it. The ac bench gave 2.09 GHz at ss_hot (2.13 GHz with the netlist's bias tree) and 30.5 dB at ss_cold_rlow, but 29.2 dB at ff_cold (35.7 dB with the netlist's bias tree): with the ratio held, the cold ff corner loses about a quarter of its current (by the same arithmetic), which lowers Vdrop in every stage.
 
-The netlist's level shift gives the fast corners more current than the slow ones, which holds the gain at ff_cold; a replica reference needs that from its law or its replica, with its start-up and its loop's stability shown. The case stays on the pending list as crossed_tail_headroom.
+The netlist's level shift gives the fast corners more current than the slow ones, which holds the gain at ff_cold. A replica reference must get that from its law or its replica, and its start-up and its loop's stability must be shown. The case stays on the pending list as crossed_tail_headroom.
