@@ -106,7 +106,7 @@ The rows are from the sign-off run ``signoff run signoff/fustap.toml``, which CI
 
 Gain, bandwidth, input capacitance, noise and eye height are also run with the input common mode 50 mV above and below its nominal value. There, on the extracted core, the worst figures are 30.2 dB and 544 mV (ss_cold_rlow), 1.81 GHz and 3.88 nV/rtHz (ss_hot), each with the common mode 50 mV low, and 93.4 fF (ff_cold) with it 50 mV high. The input capacitance at 0 C and 100 C at every corner reaches 96.2 fF (ff_cold at 100 C). The offset of 50 samples at every corner reaches -1.39 mV to 1.61 mV (3 sigma, ss_cold_rlow). Five mismatch samples at ss_hot and ss_cold_rlow give an eye height of at least 533 mV and jitter of at most 0.061 UI. With every route load between blocks doubled, the bandwidth at ss_hot falls to 1.70 GHz (a stretch row, missed), so the top-level routes must stay near their estimate.
 
-``make crossed`` ran every block's short benches once, outside CI, at the crossings that the ranges allow: ss, tt and ff each against both rsil and both cap_cmim corners, at 1.08 V and 1.32 V and at 0 C and 100 C (52 points, three times as many where a row also takes the ends of the input window), with the cascade and offset loop extracted. doc/crossed_corners.md holds signoff's tables from that run. Every row of the specification held at every crossing. The gain, bandwidth, noise and eye height are worst at or beside a locked corner (30.35 dB, 1.82 GHz, 3.81 nV/rtHz and 551 mV), and the input capacitance reaches 97.9 fF at ff with rsil wcs, cap_cmim bcs, 100 C and 1.32 V. The currents do not hold their share of the tt current there. At 100 C and 1.08 V the tails of stages 2, 4 and 6, the feedback pairs and the output stage sit below their saturation voltage at tt (-29 mV) and at ff (-106 mV), because the reference device is in triode and the stage 1 tail carries up to 2.4 times its finger ratio. The supply power then reaches 12.4 mW at tt, 100 C and 1.32 V and 17.2 mW at ff, and the eye height spans 551 mV to 1.53 V over the crossings. The case stands on the pending list (crossed_tail_headroom). The offset and model benches were not run at the crossings, nor mos_sf and mos_fs: Fustap has no PMOS, and their NMOS parameters lie between tt and the ss or ff corner.
+``make crossed`` ran every block's short benches once, outside CI, at the crossings that the ranges allow: ss, tt and ff each against both rsil and both cap_cmim corners, at 1.08 V and 1.32 V and at 0 C and 100 C (52 points, three times as many where a row also takes the ends of the input window), with the cascade and offset loop extracted. doc/crossed_corners.md holds signoff's tables from that run. Every row of the specification held at every crossing. The gain, bandwidth, noise and eye height are worst at or beside a locked corner (30.35 dB, 1.82 GHz, 3.81 nV/rtHz and 551 mV), and the input capacitance reaches 97.9 fF at ff with rsil wcs, cap_cmim bcs, 100 C and 1.32 V. The currents do not hold their share of the tt current there. At 100 C and 1.08 V every tail but those of stage 1 and the offset Gm sits below its saturation voltage at tt (down to -29 mV) and at ff (down to -106 mV), because the reference device is in triode and the stage 1 tail carries up to 2.4 times its finger ratio. The supply power then reaches 12.4 mW at tt, 100 C and 1.32 V and 17.2 mW at ff, and the eye height spans 551 mV to 1.53 V over the crossings. The case stands on the pending list (crossed_tail_headroom). The offset and model benches were not run at the crossings, nor mos_sf and mos_fs: Fustap has no PMOS, and their NMOS parameters lie between tt and the ss or ff corner.
 
 .. figure:: ac_corners.png
 

@@ -79,7 +79,7 @@ In every attempt the sweep's headroom model puts the netlist's point 35 mV below
 Reference device in triode at the hot crossed corners
 -----------------------------------------------------
 
-``make crossed`` runs every block's short benches once at the crossings that the specification's ranges allow: each MOS corner (ss, tt, ff) against both rsil and both cap_cmim corners, each at 1.08 V and 1.32 V and at 0 C and 100 C, with the cascade and offset loop extracted (doc/crossed_corners.md). Every row of the specification held there. The tails bench on the schematic did not: at 100 C and 1.08 V, and nowhere else, tails sat below their saturation voltage at ff (-106 mV with rsil wcs, -85 mV with rsil bcs), at tt (-26 mV, and -29 mV with rsil wcs) and at ss with rsil bcs (-11 mV). The worst tails are those of stages 2, 4 and 6, the feedback pairs and the output stage.
+``make crossed`` runs every block's short benches once at the crossings that the specification's ranges allow: each MOS corner (ss, tt, ff) against both rsil and both cap_cmim corners, each at 1.08 V and 1.32 V and at 0 C and 100 C, with the cascade and offset loop extracted (doc/crossed_corners.md). Every row of the specification held there. The tails bench on the schematic did not: at 100 C and 1.08 V, and nowhere else, tails sat below their saturation voltage at ff (-106 mV with rsil wcs, -85 mV with rsil bcs), at tt (-26 mV, and -29 mV with rsil wcs) and at ss with rsil bcs (-11 mV). There every tail but those of stage 1 and the offset Gm is below it, and at ff the tails of stages 2, 4 and 6, the feedback pairs and the output stage are the furthest below.
 
 Cause: the bias tree's level shift (140 um of rsil in series with the reference device's drain) holds the reference device's VDS at its VGS less a drop that grows with T^0.4. The reference device runs in weak inversion (VGS 0.25 V to 0.39 V), so its VDS is already below its saturation voltage at tt (0.126 V against 0.137 V) and at ss_hot (0.103 V against 0.161 V), and at ff, 100 C and 1.08 V it falls to 45 mV (an operating-point run of a copy of the tails bench that also prints the reference device, at five locked corners and four crossings). The stage 1 tail then carries 1.44 times its finger ratio at tt, 100 C and 1.08 V, up to 2.1 times at ff and up to 2.4 times at ff and 1.32 V (tails bench, which prints the stage 1 tail's ratio alone). The larger Vdrop pulls every stage's common mode down onto the next tail. The same current takes the supply power to 17.2 mW (ff, rsil bcs, 100 C, 1.32 V) and the eye height to 1.53 V. The power row holds at the typical corner only, and nothing in the specification bounds the swing.
 
