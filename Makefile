@@ -40,7 +40,7 @@ results:
 
 # every block's short benches at the crossed corners, outside CI
 # a missed row does not stop the target, a bench that leaves no table does
-CROSSED := tt,ss_rbcs_cbcs,ss_rbcs_cwcs,ss_rwcs_cbcs,ss_rwcs_cwcs,tt_rbcs_cbcs,tt_rbcs_cwcs,tt_rwcs_cbcs,tt_rwcs_cwcs,ff_rbcs_cbcs,ff_rbcs_cwcs,ff_rwcs_cbcs,ff_rwcs_cwcs
+CROSSED = tt,$(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/corners.toml | paste -sd, -)
 CROSSED_RUNS := fustap:ac fustap:input_cap fustap:noise fustap:power fustap:loop fustap:feedback fustap:eye offset_loop:filter schematic:tails
 crossed: $(GDS)
 	@for run in $(CROSSED_RUNS); do \
