@@ -6,12 +6,12 @@ Fustap model: large-signal and offset block runs
 vin dp 0 dc 0
 
 * the blocks joined as in fustap_core, with every stage node at the top level
-xcascade inp inn o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n fg2p fg2n fg4p fg4n fg6p fg6n vbn vdd 0 cascade
+xcascade inp inn o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n fg2p fg2n fg4p fg4n fg6p fg6n vbn vbf vdd 0 cascade
 xoffset senp senn gmp gmn vbn vdd 0 offset_loop
 * the offset loop's current into stage 1's loads
 vgmp gmp o1p 0
 vgmn gmn o1n 0
-xbias iref vbn vdd 0 bias_tree
+xbias iref vbn vbf vdd 0 vg vg vgf vgf bias_tree
 xcml o7p o7n outp outn vbn vdd 0 cml_output
 xwires inp inn o1p o1n o7p o7n outp outn fg2p fg2n fg4p fg4n fg6p fg6n senp senn 0 wires_route
 

@@ -6,9 +6,9 @@ xcore inp inn outp outn o3p o3n o3p o3n o5p o5n o5p o5n o7p o7n o7p o7n o7p o7n 
 * every loop is opened here at a pair of ports so a bench can inject in series:
 * the gates of the three feedback pairs and the sense inputs of the offset loop
 .subckt fustap_core inp inn outp outn o3p o3n fg2p fg2n o5p o5n fg4p fg4n o7p o7n fg6p fg6n senp senn iref vdd vss
-xcascade inp inn o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n fg2p fg2n fg4p fg4n fg6p fg6n vbn vdd vss cascade
+xcascade inp inn o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n fg2p fg2n fg4p fg4n fg6p fg6n vbn vbf vdd vss cascade
 xoffset senp senn o1p o1n vbn vdd vss offset_loop
-xbias iref vbn vdd vss bias_tree
+xbias iref vbn vbf vdd vss vg vg vgf vgf bias_tree
 xcml o7p o7n outp outn vbn vdd vss cml_output
 xwires_route inp inn o1p o1n o7p o7n outp outn fg2p fg2n fg4p fg4n fg6p fg6n senp senn vss wires_route
 .ends fustap_core

@@ -1,47 +1,47 @@
 # pair sizes: total width, length and fingers of each device
 set pair(1)  {40 0.13 20}
-set pair(2)  {36 0.13 18}
-set pair(3)  {30 0.13 15}
-set pair(4)  {26 0.13 13}
-set pair(5)  {22 0.13 11}
-set pair(6)  {18 0.13 9}
-set pair(7)  {16 0.13 8}
-set pair(f2) {9 0.13 9}
-set pair(f4) {7 0.13 4}
-set pair(f6) {4 0.13 2}
+set pair(2)  {50 0.13 25}
+set pair(3)  {42 0.13 21}
+set pair(4)  {36 0.13 18}
+set pair(5)  {30 0.13 15}
+set pair(6)  {26 0.13 13}
+set pair(7)  {30 0.13 15}
+set pair(f2) {27 0.13 27}
+set pair(f4) {21 0.13 12}
+set pair(f6) {12 0.13 6}
 
 # tail sizes: total width, length and fingers
-set tail(1)  {528 0.5 44}
-set tail(2)  {516 0.5 43}
-set tail(3)  {420 0.5 35}
-set tail(4)  {360 0.5 30}
-set tail(5)  {300 0.5 25}
-set tail(6)  {252 0.5 21}
-set tail(7)  {204 0.5 17}
-set tail(f2) {108 0.5 9}
-set tail(f4) {84 0.5 7}
-set tail(f6) {48 0.5 4}
+set tail(1)  {768 0.5 48}
+set tail(2)  {688 0.5 43}
+set tail(3)  {560 0.5 35}
+set tail(4)  {480 0.5 30}
+set tail(5)  {400 0.5 25}
+set tail(6)  {336 0.5 21}
+set tail(7)  {384 0.5 24}
+set tail(f2) {144 0.5 9}
+set tail(f4) {112 0.5 7}
+set tail(f6) {64 0.5 4}
 
 # tail row dummies: two fingers of the stage 1 tail's unit
 set tail(dummy) [list [expr {2.0 * [lindex $tail(1) 0] / [lindex $tail(1) 2]}] [lindex $tail(1) 1] 2]
 
 # rsil load length, width 0.5
-set load(1) 25.20
+set load(1) 23.20
 set load(2) 28.34
 set load(3) 42.85
 set load(4) 40.17
 set load(5) 59.70
 set load(6) 60.89
-set load(7) 89.00
+set load(7) 63.00
 
 # neutralisation cap side
 set side(1) 3.01
-set side(2) 2.86
-set side(3) 2.14
-set side(4) 2.43
-set side(5) 1.78
-set side(6) 2.04
-set side(7) 1.54
+set side(2) 3.39
+set side(3) 2.27
+set side(4) 2.88
+set side(5) 1.87
+set side(6) 2.39
+set side(7) 1.73
 
 # pair devices: gate, drain
 foreach {device gate drain} {
@@ -267,6 +267,7 @@ foreach stage [array names load] {
     set largest [expr {max($largest, $side($stage))}]
 }
 set y_rail 0.4
+set y_vbf 0.95
 set y_vbn 1.5
 set y_tail_bar [expr {$y_vbn + 0.5}]
 set y_tail_vss [expr {$y_tail_bar + 0.22 + 0.07 + 0.4}]
@@ -441,8 +442,10 @@ foreach entry $tails {
         }
         continue
     }
-    vline metal1 $x_center [expr {$y_tail_bar - 0.05}] $y_vbn 0.26
-    via via1 $x_center $y_vbn 0.3
+    # the feedback pairs' tails take vbf, which runs below vbn
+    set y_gate [expr {[string match f* $device] ? $y_vbf : $y_vbn}]
+    vline metal1 $x_center [expr {$y_tail_bar - 0.05}] $y_gate 0.26
+    via via1 $x_center $y_gate 0.3
     set y_tail_s [expr {$y_tail_bar + 0.22 + $fw - 0.4}]
     for {set i 1} {$i <= $nf} {incr i 2} {
         via via1 [expr {$x0 + $i * $p}] $y_tail_s 0.3
@@ -481,9 +484,11 @@ foreach key [array names taps] {
 rect ptapc 0.3 [expr {$y_rail - 0.2}] [expr {0.6 + 0.34 * floor(($cell_right - 0.9) / 0.34)}] [expr {$y_rail + 0.2}]
 hline metal2 0.5 [expr {$cell_right - 0.5}] $y_tail_vss 0.3
 hline metal2 0.5 [expr {$cell_right - 0.5}] $y_vbn 0.3
+hline metal2 0.5 [expr {$cell_right - 0.5}] $y_vbf 0.3
 hline metal2 0.5 [expr {$cell_right - 0.5}] $y_vdd 0.3
 pin vss metal1 1.0 $y_rail
 pin vbn metal2 1.0 $y_vbn
+pin vbf metal2 1.0 $y_vbf
 pin vdd metal2 1.0 $y_vdd
 
 select top cell
