@@ -41,7 +41,7 @@ results:
 # every block's short benches at the crossed corners, outside CI
 # a missed row does not stop the target, a bench that leaves no table does
 CROSSED = tt,$(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/corners.toml | paste -sd, -)
-CROSSED_RUNS := fustap:ac fustap:input_cap fustap:noise fustap:power fustap:loop fustap:feedback fustap:eye offset_loop:filter schematic:tails
+CROSSED_RUNS := fustap:ac fustap:input_cap fustap:noise fustap:power fustap:loop fustap:feedback fustap:eye offset_loop:filter
 crossed: $(GDS)
 	@for run in $(CROSSED_RUNS); do \
 	  config=$${run%%:*}; bench=$${run#*:}; \

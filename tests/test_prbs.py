@@ -89,6 +89,21 @@ def test_bench_include_is_current():
     assert committed == prbs.include_text(prbs.pwl_points())
 
 
+def test_wake_include_is_current():
+    committed = (ROOT / "benches" / "prbs7_wake.inc").read_text()
+    assert committed == prbs.include_text(prbs.pwl_points(prbs.prbs7(prbs.WAKE_BITS)))
+    assert "data from 1 ns to 303.8 ns" in committed
+
+
+def test_bits_option(tmp_path):
+    path = tmp_path / "long.inc"
+    assert prbs.main(["--bits", "300", str(path)]) == 0
+    points = prbs.read_include(path)
+    assert points[-1][0] == pytest.approx(prbs.T_START + 300 * prbs.UI)
+    assert prbs.main(["--bits", "0", str(path)]) == 2
+    assert prbs.main(["--bits", "many", str(path)]) == 2
+
+
 # PRBS15
 
 def test_prbs15_period_and_balance():

@@ -1,0 +1,36 @@
+Fustap wake: time from the supply at 90 % to the first error-free run of 100 bits
+.include circuits/fustap.sp
+.include benches/prbs7_wake.inc
+.param vcm_offset=0 route_load=1
+.option rshunt=1e12
+
+* supply ramp from 0 V in 100 ns, the reference current and the input common mode following it
+vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
+bref ref 0 v = {0.1/vdd}*(temper+273.15)/300.15*max(v(vdd), 0)
+vrefsense ref refr 0
+xrref refr 0 0 rsil w=4u l=285.7u
+fref vdd iref vrefsense 1
+bcm cm 0 v = max(v(vdd)-0.25+{vcm_offset}, 0)
+
+* 20 mVpp PRBS7 through 50 ohm per side, 40 fF per output
+ep tp cm prbs 0 0.5
+en tn cm prbs 0 -0.5
+rsp tp inp 50 noisy=0
+rsn tn inn 50 noisy=0
+clp outp 0 40f
+cln outn 0 40f
+xdut inp inn outp outn iref vdd 0 fustap
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(vdd)
+* the record covers 300 ns, so a lane that has not woken by about 200 ns fails the bench
+* rather than reading a figure; uic starts every node at 0 V with the supply
+tran 10p 300n uic
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+let vout = v(outp)-v(outn)
+wrdata wake.txt vdd vout
+.endc
+.end
