@@ -14,7 +14,7 @@
 * stage 1, width set by the input capacitance limit after extraction
 xm1a o1n inp s1 vss sg13_lv_nmos w=40u l=0.13u ng=20
 xm1b o1p inn s1 vss sg13_lv_nmos w=40u l=0.13u ng=20
-* 330 ohm, carries 600 uA of the pair and 75 uA of offset Gm, the drop of the other stages
+* 330 ohm, carries 600 uA of the pair and 75 uA of offset Gm, a 0.22 V drop that leaves stage 2's tail its headroom
 xr1a vdd o1n vss rsil w=0.5u l=23.20u
 xr1b vdd o1p vss rsil w=0.5u l=23.20u
 * 48 fingers, 1.2 mA for the noise at ss_hot
@@ -41,7 +41,7 @@ xt3 s3 vbn vss vss sg13_lv_nmos w=560u l=0.5u ng=35
 xcn3a o2p o3p cap_cmim w=2.27u l=2.27u
 xcn3b o2n o3n cap_cmim w=2.27u l=2.27u
 
-* feedback pair from stage 3 back onto stage 2, at 2.4 uA/um for gm/Id and a low VGS at 100 C
+* feedback pair from stage 3 back onto stage 2, at 2.9 uA/um for gm/Id and a low VGS at 100 C
 * its gates are ports, joined to o3p and o3n one level up so a bench can open the loop
 xf2a o2p fg2p f2 vss sg13_lv_nmos w=27u l=0.13u ng=27
 xf2b o2n fg2n f2 vss sg13_lv_nmos w=27u l=0.13u ng=27

@@ -17,7 +17,7 @@ xg2 fbn fn g2 vss sg13_lv_nmos w=32u l=0.3u ng=16
 * light degeneration, the range still passes 4 sigma of stage 1 offset
 xrdeg g1 g2 vss rsil w=0.5u l=4u
 
-* two tails of 4 units, 100 uA each
+* two tails of four 12 um fingers, 75 uA each against the 16 um tail unit
 xt1 g1 vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=4
 xt2 g2 vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=4
 

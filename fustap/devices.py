@@ -1,4 +1,4 @@
-"""Measured sg13_lv_nmos, rsil and cap_cmim figures at the sign-off corners."""
+"""Measured sg13_lv_nmos, rsil, rppd and cap_cmim figures at the sign-off corners."""
 
 import json
 import os
@@ -30,11 +30,12 @@ NMOS = {"model": "sg13_lv_nmos", "l_um": 0.13, "w_um": 20.0, "fingers": 10,
         "source_v": 0.15, "vds_v": 0.6, "bulk_v": 0.0}
 # 1 um fingers need about 15 mV more VGS than 2 um fingers at the same current density
 NARROW = dict(NMOS, w_um=10.0, fingers=10)
-TAIL = {"model": "sg13_lv_nmos", "l_um": 0.5, "w_um": 12.0, "fingers": 1, "vds_v": 0.2}
+TAIL = {"model": "sg13_lv_nmos", "l_um": 0.5, "w_um": 16.0, "fingers": 1, "vds_v": 0.2}
 OFFSET_GM = {"model": "sg13_lv_nmos", "l_um": 0.3, "w_um": 32.0, "fingers": 16,
              "source_v": 0.15, "vds_v": 0.5}
 VGS_SWEEP = (0.20, 1.00, 0.005)
 RSIL = {"w_um": 0.5, "l_um": 20.0, "long_l_um": 80.0, "top_v": 1.2, "bottom_v": 0.95}
+RPPD = {"w_um": 2.0, "l_um": 20.0}
 CMIM = {"w_um": 10.0, "l_um": 10.0, "small_um": 2.0}
 AC_FREQUENCY = 1e9
 
@@ -65,7 +66,7 @@ def corner_deck(corner):
     setting = CORNERS[corner]
     start, stop, step = VGS_SWEEP
     saved = " ".join(psp(instance, name) for instance, names in INSTANCES.items() for name in names)
-    return f"""* sg13_lv_nmos, rsil and cap_cmim at corner {corner}
+    return f"""* sg13_lv_nmos, rsil, rppd and cap_cmim at corner {corner}
 .lib cornerMOSlv.lib {setting['mos']}
 .lib cornerRES.lib {setting['res']}
 .lib cornerCAP.lib {setting['cap']}
@@ -92,6 +93,8 @@ vbottom rb 0 dc {RSIL['bottom_v']} ac 1
 xr rt rb 0 rsil w={RSIL['w_um']}u l={RSIL['l_um']}u
 vlong rl 0 {RSIL['bottom_v']}
 xrlong rt rl 0 rsil w={RSIL['w_um']}u l={RSIL['long_l_um']}u
+vppd pb 0 {RSIL['bottom_v']}
+xp rt pb 0 rppd w={RPPD['w_um']}u l={RPPD['l_um']}u
 
 vcap ct 0 dc 0 ac 1
 xc ct 0 cap_cmim w={CMIM['w_um']}u l={CMIM['l_um']}u
@@ -111,6 +114,8 @@ let rsil_ohm = {RSIL['top_v'] - RSIL['bottom_v']}/abs(i(vbottom))
 let rsil_long_ohm = {RSIL['top_v'] - RSIL['bottom_v']}/abs(i(vlong))
 print rsil_ohm
 print rsil_long_ohm
+let rppd_ohm = {RSIL['top_v'] - RSIL['bottom_v']}/abs(i(vppd))
+print rppd_ohm
 ac lin 1 {AC_FREQUENCY} {AC_FREQUENCY}
 let rsil_body_f = abs(imag(i(vbottom)))/(2*pi*{AC_FREQUENCY})
 let cmim_f = abs(imag(i(vcap)))/(2*pi*{AC_FREQUENCY})
@@ -183,6 +188,7 @@ def run_corner(corner):
     rsil_long_ohm = printed_value(log, "rsil_long_ohm")
     squares = (RSIL["long_l_um"] - RSIL["l_um"]) / RSIL["w_um"]
     sheet = (rsil_long_ohm - rsil_ohm) / squares
+    rppd_ohm = printed_value(log, "rppd_ohm")
     rsil_body = printed_value(log, "rsil_body_f")
     cmim = printed_value(log, "cmim_f")
     cmim_small = printed_value(log, "cmim_small_f")
@@ -204,6 +210,7 @@ def run_corner(corner):
                  "r_sheet_ohm": sheet,
                  "r_heads_ohm": rsil_ohm - sheet * RSIL["l_um"] / RSIL["w_um"],
                  "body_f": rsil_body},
+        "rppd": {"r_ohm": rppd_ohm},
         "cmim": {"c_f": cmim,
                  "c_per_um2_f": per_um2,
                  "c_per_um_f": per_um},
@@ -219,6 +226,7 @@ def measure():
     # corner factors against tt
     for data in corners.values():
         data["rsil"]["factor"] = data["rsil"]["r_ohm"] / corners["tt"]["rsil"]["r_ohm"]
+        data["rppd"]["factor"] = data["rppd"]["r_ohm"] / corners["tt"]["rppd"]["r_ohm"]
         data["cmim"]["factor"] = data["cmim"]["c_f"] / corners["tt"]["cmim"]["c_f"]
 
     return {
@@ -238,6 +246,7 @@ def measure():
         "tail": TAIL,
         "offset_gm": OFFSET_GM,
         "rsil": RSIL,
+        "rppd": RPPD,
         "cmim": CMIM,
         "corners": corners,
     }
@@ -285,6 +294,8 @@ def load(path=None):
             float(corners[corner]["rsil"]["r_sheet_ohm"])
             float(corners[corner]["rsil"]["r_heads_ohm"])
             float(corners[corner]["rsil"]["body_f"])
+            float(corners[corner]["rppd"]["r_ohm"])
+            float(corners[corner]["rppd"]["factor"])
             float(corners[corner]["cmim"]["c_f"])
             float(corners[corner]["cmim"]["c_per_um_f"])
             float(corners[corner]["cmim"]["factor"])
@@ -342,6 +353,10 @@ def at_current(data, corner, device, current):
 
 def rsil(data, corner):
     return data["corners"][corner]["rsil"]
+
+
+def rppd(data, corner):
+    return data["corners"][corner]["rppd"]
 
 
 def rsil_length_um(data, corner, resistance):

@@ -23,12 +23,21 @@ INPUT_COMMON_MODE_LOW = VDD_LOW - 0.30
 SOURCE_RESISTANCE = 50.0
 NEUTRALISATION_RATIO = 0.95
 TAIL_UNIT = 25e-6
-OFFSET_GM_TAIL = 0.2e-3
-CML_INPUT_WIDTH_UM = 24.0
-CML_TAIL = 0.75e-3
-CML_LOAD = 400.0
+OFFSET_GM_TAIL = 150e-6
+CML_INPUT_WIDTH_UM = 28.0
+CML_TAIL = 0.625e-3
+CML_LOAD = 391.0
 OUTPUT_LOAD = 40e-15
 SENSE_FILTER = 8e-15
+
+# stages 2 to N run at 1 / 1.4 of stage 1's current density, and the last stage at 1.4 times
+# the taper's current, because it drives the output stage's fixed input
+LATER_WIDTH = 1.4
+LAST_CURRENT = 1.4
+
+# feedback tails sit on vbf, 17.5 uA per tail unit at tt, with 3 um of each feedback device per unit
+FEEDBACK_UNIT = 17.5e-6
+FEEDBACK_DENSITY = FEEDBACK_UNIT / (2.0 * 3.0)
 
 # wire-load estimate per side, to ground and from p to n
 INPUT_WIRE = (8e-15, 0.6e-15)
@@ -121,6 +130,11 @@ def reference_ratio(data, corner, exponent):
     return temperature ** np.asarray(exponent, dtype=float) / devices.rsil(data, corner)["factor"]
 
 
+def feedback_ratio(data, corner):
+    """vbf current over vbn current at a corner, against tt: the square of rsil over rppd."""
+    return (devices.rsil(data, corner)["factor"] / devices.rppd(data, corner)["factor"]) ** 2
+
+
 def vdrop_at(data, corner, vdrop, exponent):
     # the rsil corner cancels between the reference and the loads
     temperature = devices.temperature_k(data, corner) / devices.temperature_k(data, "tt")
@@ -129,11 +143,6 @@ def vdrop_at(data, corner, vdrop, exponent):
 
 def intrinsic_gain(gm, gds, density, vdrop):
     return gm / (density / vdrop + gds)
-
-
-def feedback_share(loop_gain, gain):
-    """Fraction of a load current taken by the Gf pair for loop gain T = gf*R_a*A_b."""
-    return loop_gain / gain ** 2
 
 
 def stage_gain(gm, conductance):
@@ -187,16 +196,20 @@ def thermal_noise(temperature, resistance):
     return 4.0 * devices.BOLTZMANN * temperature / resistance
 
 
-def tail_margins(vdrop, vgs_first, vgs_narrow, vgs_output, vgs_offset, vdsat):
-    """VDS - VDSAT of the tails, stage 1 under the low input common mode, the rest under vdd - Vdrop.
+def tail_margins(vdrop, stage_drop, vgs_first, vgs_stages, vgs_feedback, vgs_output, vgs_offset,
+                 vdsat, vdsat_feedback):
+    """VDS - VDSAT of the tails, stage 1 under the low input common mode, the rest under vdd less a drop.
 
-    Stage 1 has 2 um fingers. The last stages and the feedback devices have 1 um fingers
-    or narrower, which need more VGS at the same current density.
+    The stages after the first hang under the largest drop of the stages before them (stage_drop),
+    the feedback pairs, the output stage and the offset Gm under outputs that carry no feedback
+    current (vdrop). The feedback devices are taken at 1 um fingers, which need more VGS at the
+    same current density.
     """
     gate = VDD_LOW - vdrop
     return {
         "stage_1": INPUT_COMMON_MODE_LOW - vgs_first - vdsat,
-        "stages_and_feedback": gate - vgs_narrow - vdsat,
+        "stages": VDD_LOW - stage_drop - vgs_stages - vdsat,
+        "feedback": gate - vgs_feedback - vdsat_feedback,
         "output_stage": gate - vgs_output - vdsat,
         "offset_gm": gate - vgs_offset - vdsat,
     }
@@ -256,16 +269,25 @@ def first_stage_width(data, density, vdrop, exponent, low=0.5, high=2000.0):
 
 
 def size(data, stage_count, taper, density, vdrop, loop_gain, exponent):
-    tt = devices.nmos_at_density(data, "tt", density)
-    share = feedback_share(loop_gain, intrinsic_gain(tt["gm"], tt["gds"], density, vdrop))
+    later_density = density / LATER_WIDTH
+    first = devices.nmos_at_density(data, "tt", density)
+    later = devices.nmos_at_density(data, "tt", later_density)
+    feedback = devices.nmos_at_density(data, "tt", FEEDBACK_DENSITY)
     width_1 = first_stage_width(data, density, vdrop, exponent)
 
-    width = [width_1 / taper ** index for index in range(stage_count)]
-    tail = [2.0 * density * value for value in width]
-    feedback_tail = [np.zeros_like(width_1) for _ in range(stage_count)]
+    # tails tapered by h from stage 1
+    tail = [2.0 * density * width_1 / taper ** index for index in range(stage_count)]
+    tail[-1] = tail[-1] * LAST_CURRENT
+    width = [width_1] + [tail[i] / (2.0 * later_density) for i in range(1, stage_count)]
+
+    # feedback width for T at tt, from T = gf W_f A_b / (W_a (d/Vdrop + gds) + W_f (d_f/Vdrop + gds_f))
+    gain_later = intrinsic_gain(later["gm"], later["gds"], later_density, vdrop)
+    room = feedback["gm"] * gain_later - loop_gain * (FEEDBACK_DENSITY / vdrop + feedback["gds"])
+    feedback_width = [np.zeros_like(width_1) for _ in range(stage_count)]
     for a, _ in feedback_pairs(stage_count):
-        feedback_tail[a - 1] = tail[a - 1] * share / (1.0 - share)
-    feedback_width = [current / (2.0 * density) for current in feedback_tail]
+        feedback_width[a - 1] = (loop_gain * width[a - 1] * (later_density / vdrop + later["gds"])
+                                 / room)
+    feedback_tail = [2.0 * FEEDBACK_DENSITY * value for value in feedback_width]
     extra = [np.full_like(width_1, OFFSET_GM_TAIL)] + feedback_tail[1:]
     resistance = [load_resistance(vdrop, tail[i], extra[i]) for i in range(stage_count)]
 
@@ -274,15 +296,16 @@ def size(data, stage_count, taper, density, vdrop, loop_gain, exponent):
     for a, b in feedback_pairs(stage_count):
         across[b - 1] = feedback_width[a - 1]
     cap_wcs = cap_wcs_factor(data)
-    neutralisation = [drawn_neutralisation(tt["cgd"] * width[i], tt["cgd"] * across[i], cap_wcs)
+    neutralisation = [drawn_neutralisation((first if i == 0 else later)["cgd"] * width[i],
+                                           feedback["cgd"] * across[i], cap_wcs)
                       for i in range(stage_count)]
 
     return {
-        "density": density, "share": share, "width": width, "tail": tail,
+        "density": density, "later_density": later_density, "width": width, "tail": tail,
         "feedback_tail": feedback_tail, "feedback_width": feedback_width, "across": across,
         "resistance": resistance, "neutralisation": neutralisation,
         "current": sum(tail) + sum(feedback_tail),
-        "valid": share < 1.0,
+        "valid": room > 0.0,
     }
 
 
@@ -290,7 +313,11 @@ def size(data, stage_count, taper, density, vdrop, loop_gain, exponent):
 
 def analyse(data, corner, design, stage_count, vdrop, exponent):
     k = reference_ratio(data, corner, exponent)
-    device = devices.nmos_at_density(data, corner, design["density"] * k)
+    vbf = feedback_ratio(data, corner)
+    first = devices.nmos_at_density(data, corner, design["density"] * k)
+    later = devices.nmos_at_density(data, corner, design["later_density"] * k)
+    feedback = devices.nmos_at_density(data, corner, FEEDBACK_DENSITY * k * vbf)
+    device = [first] + [later] * (stage_count - 1)
     resistance_factor = devices.rsil(data, corner)["factor"]
     cmim = devices.cmim_factor(data, corner)
     temperature = devices.temperature_k(data, corner)
@@ -300,14 +327,13 @@ def analyse(data, corner, design, stage_count, vdrop, exponent):
     stages = range(stage_count)
     pairs = feedback_pairs(stage_count)
     wires = stage_wires(stage_count)
-    cgd, cgg, cdd = device["cgd"], device["cgg"], device["cdd"]
 
     # gains
-    gm = [device["gm"] * width[i] for i in stages]
-    conductance = [1.0 / resistance[i] + device["gds"] * (width[i] + feedback_width[i])
-                   for i in stages]
+    gm = [device[i]["gm"] * width[i] for i in stages]
+    conductance = [1.0 / resistance[i] + device[i]["gds"] * width[i]
+                   + feedback["gds"] * feedback_width[i] for i in stages]
     gain = [stage_gain(gm[i], conductance[i]) for i in stages]
-    loop_gain = {a: device["gm"] * feedback_width[a - 1] / conductance[a - 1] * gain[b - 1]
+    loop_gain = {a: feedback["gm"] * feedback_width[a - 1] / conductance[a - 1] * gain[b - 1]
                  for a, b in pairs}
 
     # output stage, at its own current density
@@ -325,27 +351,30 @@ def analyse(data, corner, design, stage_count, vdrop, exponent):
     offset_gm = devices.at_current(data, corner, "offset_gm", OFFSET_GM_TAIL / 2.0 * k)
 
     # node capacitance per side, a feedback device's Cgd counted with the neutralisation
-    neutralisation = [design["neutralisation"][i] * cmim + cgd * design["across"][i] for i in stages]
+    neutralisation = [design["neutralisation"][i] * cmim + feedback["cgd"] * design["across"][i]
+                      for i in stages]
     capacitance = []
     for i in stages:
-        node = (cdd * width[i] + output_miller(cgd * width[i], gain[i])
+        node = (device[i]["cdd"] * width[i] + output_miller(device[i]["cgd"] * width[i], gain[i])
                 + neutralisation_load(neutralisation[i], gain[i])
-                + (cdd - cgd) * feedback_width[i]
+                + (feedback["cdd"] - feedback["cgd"]) * feedback_width[i]
                 + wires[i] + body_capacitance(data, corner, design["resistance"][i]))
         if i + 1 < stage_count:
-            node = node + stage_input_capacitance(cgg * width[i + 1], cgd * width[i + 1],
+            node = node + stage_input_capacitance(device[i + 1]["cgg"] * width[i + 1],
+                                                  device[i + 1]["cgd"] * width[i + 1],
                                                   gain[i + 1], neutralisation[i + 1])
         else:
             node = node + SENSE_FILTER + stage_input_capacitance(
                 cml["cgg"] * CML_INPUT_WIDTH_UM, cml["cgd"] * CML_INPUT_WIDTH_UM, cml_gain, 0.0)
         if i == 0:
             node = node + offset_gm["cdd"] + GATE_DRAIN_WIRE * (1.0 + 1.0 / gain[0])
-        node = node + (cgg - cgd) * design["across"][i]
+        node = node + (feedback["cgg"] - feedback["cgd"]) * design["across"][i]
         capacitance.append(node)
     tau = [capacitance[i] / conductance[i] for i in stages]
 
     # chain from the source to the output pins
-    cin = input_capacitance(cgg * width[0], cgd * width[0], gain[0], neutralisation[0])
+    cin = input_capacitance(first["cgg"] * width[0], first["cgd"] * width[0], gain[0],
+                            neutralisation[0])
     sections = [("single", SOURCE_RESISTANCE * cin), ("single", tau[0])]
     for a, b in pairs:
         sections.append(("pair", tau[a - 1], tau[b - 1], loop_gain[a]))
@@ -355,17 +384,26 @@ def analyse(data, corner, design, stage_count, vdrop, exponent):
     chain = Chain(sections)
 
     # differential input noise
-    sid = device["sid"]
-    first = sid * width[0] + thermal_noise(temperature, resistance[0]) + offset_gm["sid"]
-    second = sid * (width[1] + feedback_width[1]) + thermal_noise(temperature, resistance[1])
+    first_noise = (first["sid"] * width[0] + thermal_noise(temperature, resistance[0])
+                   + offset_gm["sid"])
+    second_noise = (later["sid"] * width[1] + feedback["sid"] * feedback_width[1]
+                    + thermal_noise(temperature, resistance[1]))
     first_gain = gain[0] ** 2 * first_order(2.0 * np.pi * NOISE_FREQUENCY, tau[0])
-    noise = np.sqrt(2.0 * first / gm[0] ** 2 + 2.0 * second / (gm[1] ** 2 * first_gain))
+    noise = np.sqrt(2.0 * first_noise / gm[0] ** 2 + 2.0 * second_noise / (gm[1] ** 2 * first_gain))
 
-    # tail headroom, every tail a 12 um finger at the reference's current
-    narrow = devices.at_current(data, corner, "narrow", design["density"] * k)
+    # drops, the feedback current rising on vbf against the rest
+    drop = vdrop_at(data, corner, vdrop, exponent)
+    main = [design["tail"][i] + (OFFSET_GM_TAIL if i == 0 else 0.0) for i in stages]
+    feedback_tail = design["feedback_tail"]
+    drops = [drop * (main[i] + feedback_tail[i] * vbf) / (main[i] + feedback_tail[i]) for i in stages]
+
+    # tail headroom, every tail at its finger ratio
+    # the offset Gm tails' 12 um fingers carry 3/4 of a unit, so they share the unit finger's VDSAT
+    narrow = devices.at_current(data, corner, "narrow", FEEDBACK_DENSITY * k * vbf)
     vdsat = devices.at_current(data, corner, "tail", TAIL_UNIT * k)["vdsat"]
-    margins = tail_margins(vdrop_at(data, corner, vdrop, exponent), device["vgs"], narrow["vgs"],
-                           cml["vgs"], offset_gm["vgs"], vdsat)
+    vdsat_feedback = devices.at_current(data, corner, "tail", FEEDBACK_UNIT * k * vbf)["vdsat"]
+    margins = tail_margins(drop, np.max(drops[:-1], axis=0), first["vgs"], later["vgs"],
+                           narrow["vgs"], cml["vgs"], offset_gm["vgs"], vdsat, vdsat_feedback)
 
     return {
         "gain_db": 20.0 * np.log10(dc_gain),
@@ -496,8 +534,8 @@ def point(table, index):
 ROWS = (
     ("N", "stages", "{:.0f}", 1),
     ("h", "taper", "{:.1f}", 1),
-    ("current density at tt (uA/um)", "density", "{:.1f}", 1e6),
-    ("gm/Id at tt (1/V)", "gm_over_id", "{:.1f}", 1),
+    ("stage 1 current density at tt (uA/um)", "density", "{:.1f}", 1e6),
+    ("stage 1 gm/Id at tt (1/V)", "gm_over_id", "{:.1f}", 1),
     ("Vdrop at tt (V)", "vdrop", "{:.2f}", 1),
     ("feedback loop gain T at tt", "loop_gain", "{:.1f}", 1),
     ("reference law", "exponent", None, 1),
@@ -547,8 +585,11 @@ def sizes(data, chosen):
     design = size(data, stage_count, arrays["taper"], arrays["density"], arrays["vdrop"],
                   arrays["loop_gain"], arrays["exponent"])
 
-    lines = [f"current density {design['density'][0] * 1e6:.2f} uA/um per device at tt, "
-             f"tails in {TAIL_UNIT * 1e6:.0f} uA fingers of 12 um x 0.5 um",
+    lines = [f"current density {design['density'][0] * 1e6:.2f} uA/um per device at tt in stage 1, "
+             f"{design['later_density'][0] * 1e6:.2f} uA/um after it, "
+             f"{FEEDBACK_DENSITY * 1e6:.2f} uA/um in the feedback pairs",
+             f"tails in {TAIL_UNIT * 1e6:.0f} uA fingers of {devices.TAIL['w_um']:.0f} um x "
+             f"{devices.TAIL['l_um']} um, feedback tails in {FEEDBACK_UNIT * 1e6:.1f} uA fingers on vbf",
              f"{'stage':>5s}{'W (um)':>9s}{'fingers':>12s}{'tail (uA)':>11s}{'tail fingers':>14s}"
              f"{'R (ohm)':>9s}{'rsil 0.5 um x':>15s}{'Gf W (um)':>11s}{'Gf tail (uA)':>14s}"
              f"{'Cn (fF)':>9s}{'cmim side (um)':>16s}"]

@@ -64,6 +64,12 @@ def test_missing_corner_fails(tmp_path, data):
     assert_refused(tmp_path, broken, "ff_cold")
 
 
+def test_missing_rppd_fails(tmp_path, data):
+    broken = copy_of(data)
+    del broken["corners"]["ss_cold"]["rppd"]
+    assert_refused(tmp_path, broken, "ss_cold is incomplete")
+
+
 def test_ragged_tail_table_fails(tmp_path, data):
     broken = copy_of(data)
     broken["corners"]["tt"]["tail"]["vdsat"].pop()
@@ -156,6 +162,22 @@ def test_rsil_length_against_kit(data):
     assert devices.rsil(data, "tt")["r_sheet_ohm"] == pytest.approx(6.73, abs=0.05)
 
 
+def test_rppd_against_kit(data):
+    # 260 ohm per square over 2.012 um of effective width and 35 ohm of heads give 2619.5 ohm
+    # for 2 um by 20 um at tt; res wcs is 286 ohm per square and 170 ppm/K, the heads -950 ppm/K
+    assert devices.rppd(data, "tt")["r_ohm"] == pytest.approx(2619.5, rel=0.003)
+    assert devices.rppd(data, "ss_hot")["r_ohm"] == pytest.approx(2916.9, rel=0.003)
+
+
+def test_rppd_corner_factors(data):
+    factor = {corner: devices.rppd(data, corner)["factor"] for corner in devices.CORNERS}
+    assert factor["tt"] == 1.0
+    assert factor["ss_hot"] == pytest.approx(1.11, abs=0.01)
+    assert factor["ss_cold"] == pytest.approx(1.09, abs=0.01)
+    assert factor["ss_cold_rlow"] == pytest.approx(0.90, abs=0.01)
+    assert factor["ss_cold_rlow"] == factor["ff_cold"]
+
+
 def test_cmim_corner_factors(data):
     # ss_hot carries cap bcs, ss_cold_rlow cap wcs
     assert devices.cmim_factor(data, "ff_cold") == pytest.approx(0.9, abs=0.01)
@@ -165,10 +187,11 @@ def test_cmim_corner_factors(data):
 
 
 def test_tail_finger_figures(data):
-    # a 12 um x 0.5 um finger at 25 uA, tt: PSP vdss 0.135 V, about 0.16 V at ss_hot
+    # a 16 um x 0.5 um finger at 25 uA, tt: PSP vdss 0.130 V, as for the former 12 um finger at
+    # the same current per micron (18.75 uA), and 5 mV under that finger at 25 uA; about 0.156 V at ss_hot
     tt = devices.at_current(data, "tt", "tail", 25e-6)
     hot = devices.at_current(data, "ss_hot", "tail", 25e-6)
-    assert tt["vdsat"] == pytest.approx(0.135, abs=0.01)
+    assert tt["vdsat"] == pytest.approx(0.130, abs=0.003)
     assert hot["vdsat"] > tt["vdsat"] + 0.015
     assert devices.at_current(data, "tt", "tail", 50e-6)["vdsat"] > tt["vdsat"]
 
@@ -200,6 +223,8 @@ def test_deck_names_corner_sections():
     assert ".lib cornerRES.lib res_bcs" in deck
     assert ".lib cornerCAP.lib cap_wcs" in deck
     assert ".temp 0.0" in deck
+    assert "xt td tg 0 0 sg13_lv_nmos w=16.0u l=0.5u ng=1" in deck
+    assert "xp rt pb 0 rppd w=2.0u l=20.0u" in deck
     assert "set num_threads=1" in deck
     assert ".lib cornerCAP.lib cap_bcs" in devices.corner_deck("ss_hot")
 

@@ -91,6 +91,21 @@ def test_reference_law_against_file(data):
             assert sweep.reference_ratio(data, corner, exponent) == pytest.approx(expected, rel=1e-9)
 
 
+def test_feedback_ratio_against_file(data):
+    for corner in devices.CORNERS:
+        rsil = data["corners"][corner]["rsil"]["r_ohm"] / data["corners"]["tt"]["rsil"]["r_ohm"]
+        rppd = data["corners"][corner]["rppd"]["r_ohm"] / data["corners"]["tt"]["rppd"]["r_ohm"]
+        assert sweep.feedback_ratio(data, corner) == pytest.approx((rsil / rppd) ** 2, rel=1e-9)
+
+
+def test_feedback_ratio_at_the_corners(data):
+    # vbf against vbn rises with temperature and the rsil corner: (1.389 / 1.114)^2 at ss_hot
+    assert sweep.feedback_ratio(data, "tt") == pytest.approx(1.0)
+    assert sweep.feedback_ratio(data, "ss_hot") == pytest.approx(1.56, abs=0.02)
+    assert sweep.feedback_ratio(data, "ss_cold") == pytest.approx(0.90, abs=0.02)
+    assert sweep.feedback_ratio(data, "ff_cold") == pytest.approx(0.79, abs=0.02)
+
+
 def test_law_names():
     assert sweep.law_name(0.4) == "t04_rsil"
     assert sweep.law_name(np.float64(1.0)) == "ptat_rsil"
@@ -139,14 +154,17 @@ def test_neutralisation_counts_the_feedback_device():
 
 
 def test_neutralisation_reaches_its_ratio_at_cap_wcs(data):
+    # stage 1 at 14.5 uA/um, the later stages at 14.5 / 1.4 uA/um, the feedback devices at their own density
     ones = np.ones(1)
     design = sweep.size(data, 7, 1.2 * ones, 14.5e-6 * ones, 0.26 * ones, 1.0 * ones, 0.65 * ones)
-    cgd = devices.nmos_at_density(data, "tt", 14.5e-6)["cgd"]
+    cgd = [devices.nmos_at_density(data, "tt", 14.5e-6)["cgd"]]
+    cgd += [devices.nmos_at_density(data, "tt", 14.5e-6 / 1.4)["cgd"]] * 6
+    feedback_cgd = devices.nmos_at_density(data, "tt", sweep.FEEDBACK_DENSITY)["cgd"]
     cap_wcs = sweep.cap_wcs_factor(data)
     assert cap_wcs == pytest.approx(1.1, abs=0.01)
     for i in range(7):
-        total = design["neutralisation"][i][0] * cap_wcs + cgd * design["across"][i][0]
-        assert total == pytest.approx(0.95 * cgd * design["width"][i][0], rel=1e-9)
+        total = design["neutralisation"][i][0] * cap_wcs + feedback_cgd * design["across"][i][0]
+        assert total == pytest.approx(0.95 * cgd[i] * design["width"][i][0], rel=1e-9)
     assert [i + 1 for i in range(7) if design["across"][i][0] > 0] == [3, 5, 7]
     assert design["across"][2][0] == design["feedback_width"][1][0]
 
@@ -191,6 +209,52 @@ def test_loop_gain_at_tt_is_the_swept_one(data):
         assert result["loop_gain"][a] == pytest.approx(loop_gain, abs=1e-9)
 
 
+def test_stages_follow_the_taper(data):
+    # tails tapered by h, stages 2 to N 1.4 times wider than the taper, stage N at 1.4 times its current
+    ones = np.ones(1)
+    design = sweep.size(data, 7, 1.2 * ones, 15e-6 * ones, 0.26 * ones, 1.2 * ones, 1.0 * ones)
+    width = [value[0] for value in design["width"]]
+    tail = [value[0] for value in design["tail"]]
+    assert tail[0] == pytest.approx(2 * 15e-6 * width[0], rel=1e-12)
+    assert [tail[i] / tail[0] for i in range(1, 6)] == pytest.approx([1 / 1.2 ** i for i in range(1, 6)])
+    assert tail[6] / tail[0] == pytest.approx(1.4 / 1.2 ** 6)
+    assert [width[i] / width[0] for i in range(1, 6)] == pytest.approx([1.4 / 1.2 ** i for i in range(1, 6)])
+    assert width[6] / width[0] == pytest.approx(1.96 / 1.2 ** 6)
+    for i in range(1, 7):
+        assert tail[i] / (2 * width[i]) == pytest.approx(15e-6 / 1.4, rel=1e-12)
+
+
+def test_feedback_pairs_at_their_own_density(data):
+    # 17.5 uA per vbf unit and 3 um of each device per unit
+    assert sweep.FEEDBACK_DENSITY == pytest.approx(2.917e-6, rel=1e-3)
+    ones = np.ones(1)
+    design = sweep.size(data, 7, 1.2 * ones, 15e-6 * ones, 0.26 * ones, 1.2 * ones, 1.0 * ones)
+    for a, _ in sweep.feedback_pairs(7):
+        width = design["feedback_width"][a - 1][0]
+        assert width > 1.0
+        assert design["feedback_tail"][a - 1][0] == pytest.approx(2 * 2.917e-6 * width, rel=1e-3)
+    assert [i + 1 for i in range(7) if design["feedback_width"][i][0] > 0] == [2, 4, 6]
+
+
+def test_feedback_current_raises_the_drop_of_its_stage(data, monkeypatch):
+    # at a vbf ratio of 1 every stage drops Vdrop; at 2 the stage with the largest feedback share drops most
+    ones = np.ones(1)
+    design = sweep.size(data, 7, 1.2 * ones, 15e-6 * ones, 0.26 * ones, 1.2 * ones, 1.0 * ones)
+    drop = sweep.vdrop_at(data, "ss_hot", 0.26, 1.0)
+    margins = {}
+    for ratio in (1.0, 2.0):
+        monkeypatch.setattr(sweep, "feedback_ratio", lambda data, corner, ratio=ratio: ratio)
+        margins[ratio] = sweep.analyse(data, "ss_hot", design, 7, 0.26 * ones, 1.0 * ones)["margins"]
+    feedback = [design["feedback_tail"][a - 1][0] for a, _ in sweep.feedback_pairs(7)]
+    main = [design["tail"][a - 1][0] for a, _ in sweep.feedback_pairs(7)]
+    share = max(current / (current + tail) for current, tail in zip(feedback, main))
+    assert share > 0.05
+    assert margins[1.0]["stages"] - margins[2.0]["stages"] == pytest.approx(drop * share, rel=1e-9)
+    for group in ("stage_1", "output_stage", "offset_gm"):
+        assert margins[2.0][group] == pytest.approx(margins[1.0][group], rel=1e-12)
+    assert margins[2.0]["feedback"] < margins[1.0]["feedback"]
+
+
 def test_loads_sit_at_vdrop(data):
     ones = np.ones(1)
     design = sweep.size(data, 6, 1.6 * ones, 12e-6 * ones, 0.25 * ones, 1.2 * ones, 0.65 * ones)
@@ -206,29 +270,36 @@ def test_feedback_pairs():
     assert sweep.feedback_pairs(7) == [(2, 3), (4, 5), (6, 7)]
 
 
+def margins_of(vgs_first=0.50, vgs_feedback=0.50, vgs_output=0.60, stage_drop=0.20):
+    return sweep.tail_margins(0.20, stage_drop, vgs_first, 0.60, vgs_feedback, vgs_output, 0.45, 0.10, 0.09)
+
+
 def test_tail_margins():
-    # stage 1 under 0.78 V of input common mode, the other tails under 1.08 V - Vdrop
-    margins = sweep.tail_margins(0.30, 0.60, 0.62, 0.65, 0.45, 0.10)
+    # stage 1 under 0.78 V of input common mode, the later stages under 1.08 V less the largest
+    # drop before them, the rest under 1.08 V - Vdrop
+    margins = sweep.tail_margins(0.30, 0.32, 0.60, 0.58, 0.62, 0.65, 0.45, 0.10, 0.09)
     assert margins["stage_1"] == pytest.approx(0.08)
-    assert margins["stages_and_feedback"] == pytest.approx(0.06)
+    assert margins["stages"] == pytest.approx(0.08)
+    assert margins["feedback"] == pytest.approx(0.07)
     assert margins["output_stage"] == pytest.approx(0.03)
     assert margins["offset_gm"] == pytest.approx(0.23)
     assert sweep.headroom(margins) == pytest.approx(0.03)
 
 
 def test_headroom_takes_the_worst_tail_in_both_orders():
-    stage_1_worst = sweep.tail_margins(0.20, 0.70, 0.60, 0.60, 0.45, 0.10)
-    output_worst = sweep.tail_margins(0.20, 0.60, 0.60, 0.70, 0.45, 0.10)
-    assert sweep.headroom(stage_1_worst) == pytest.approx(-0.02)
-    assert sweep.headroom(output_worst) == pytest.approx(0.08)
-    vector = sweep.tail_margins(0.20, np.array([0.70, 0.60]), 0.60, np.array([0.60, 0.70]), 0.45, 0.10)
+    assert sweep.headroom(margins_of()) == pytest.approx(0.18)
+    assert sweep.headroom(margins_of(vgs_first=0.70)) == pytest.approx(-0.02)
+    assert sweep.headroom(margins_of(vgs_output=0.70)) == pytest.approx(0.08)
+    assert sweep.headroom(margins_of(stage_drop=0.30)) == pytest.approx(0.08)
+    assert sweep.headroom(margins_of(vgs_feedback=0.75)) == pytest.approx(0.04)
+    vector = margins_of(vgs_first=np.array([0.70, 0.50]), vgs_output=np.array([0.60, 0.70]))
     assert sweep.headroom(vector) == pytest.approx([-0.02, 0.08])
 
 
 def test_headroom_fails_at_ss_hot_alone(data):
     # PTAT raises Vdrop by 24 % at 100 C and leaves the tails under vdd - Vdrop below VDSAT
     # at ss_hot, while ss_cold_rlow keeps its margin and T^0.65 keeps both
-    point = {"stage_count": 7, "taper": 1.4, "density": 10e-6, "vdrop": 0.27, "loop_gain": 1.0}
+    point = {"stage_count": 7, "taper": 1.4, "density": 10e-6, "vdrop": 0.30, "loop_gain": 1.0}
     ptat = sweep.evaluate_point(data, dict(point, exponent=1.0))
     power = sweep.evaluate_point(data, dict(point, exponent=0.65))
     assert ptat["headroom_ss_hot"][0] < -0.01

@@ -1,0 +1,22 @@
+Fustap swing: settled differential output for long runs of equal bits
+.include circuits/fustap.sp
+.include benches/supply.inc
+.include benches/source.inc
+.param vcm_offset=0
+vin dp 0 dc 0
+
+* a long run holds the offset loop where the balanced pattern left it, so both sense inputs
+* sit on the last stage's common mode and the loop's own gain drops out
+xdut inp inn outp outn o3p o3n o3p o3n o5p o5n o5p o5n o7p o7n o7p o7n sen sen iref vdd 0 fustap_core
+bsen sen 0 v = (v(o7p)+v(o7n))/2
+
+.control
+set num_threads=1
+* the 20 mVpp input held at either level, and at 40 mVpp to show the output has limited
+dc vin -0.02 0.02 0.01
+let vout = v(outp)-v(outn)
+let swing_mv = (vout[3]-vout[1])*1e3
+let limited_mv = (vout[4]-vout[0])*1e3 - swing_mv
+print swing_mv limited_mv
+.endc
+.end
