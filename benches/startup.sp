@@ -5,7 +5,7 @@ Fustap startup: power-up ramps and the operating point from both sides
 
 * supply ramp from 0 V, the reference current and the input common mode following it
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-bref ref 0 v = {0.1/vdd}*(temper+273.15)/300.15*max(v(vdd), 0)
+bref ref 0 v = {0.103/vdd}*(temper+273.15)/300.15*max(v(vdd), 0)
 vrefsense ref refr 0
 xrref refr 0 0 rsil w=4u l=285.7u
 fref vdd iref vrefsense 1

@@ -32,7 +32,7 @@ let reference_mv = (@n.xdut.xcore.xbias.xmref.nsg13_lv_nmos[vds]-@n.xdut.xcore.x
 let feedback_reference_mv = (@n.xdut.xcore.xbias.xmrf.nsg13_lv_nmos[vds]-@n.xdut.xcore.xbias.xmrf.nsg13_lv_nmos[vdss])*1e3
 
 * each tail's current over its finger share of its reference's (16 um units; the offset loop's 12 um fingers count 3/4)
-let unit = @n.xdut.xcore.xbias.xmref.nsg13_lv_nmos[ids]/8
+let unit = @n.xdut.xcore.xbias.xmref.nsg13_lv_nmos[ids]/7
 let unit_feedback = @n.xdut.xcore.xbias.xmrf.nsg13_lv_nmos[ids]/4
 let stage1_ratio = @n.xdut.xcore.xcascade.xt1.nsg13_lv_nmos[ids]/(48*unit)
 let stage2_ratio = @n.xdut.xcore.xcascade.xt2.nsg13_lv_nmos[ids]/(43*unit)

@@ -1,26 +1,25 @@
 * fustap bias tree
 .subckt bias_tree iref vbn vbf vdd vss vg vgref vgf vgfref
 
-* stage input common mode, 0.79 of vdd (vdd less the stage drop at 1.2 V)
+* the replica pair devices' gate, 0.787 of vdd (a stage's output common mode at 1.2 V)
 * the divider moves 0.21 mV per mV of vdd less than the stage outputs do, so the tails run
-* 2 to 3 % under their ratio at 1.08 V, where headroom is short, and as much over at 1.32 V
-xrga vdd g vss rhigh w=0.5u l=15u
-xrgb g vss vss rhigh w=0.5u l=57u
+* 2 to 3 % under their ratio at 1.08 V, where headroom is short, and as much over at 1.32 V;
+* 0.787 rather than 0.79 keeps stage 1's tail at 0.90 of its ratio at 1.08 V, 0 C, rppd low, input 50 mV low
+xrga vdd g vss rhigh w=0.5u l=15.3u
+xrgb g vss vss rhigh w=0.5u l=56.7u
 
-* main reference
-* iref flows through a replica pair device at the stages' current density (10 uA/um), whose
-* source then sits where a tail's drain does, so the reference device runs at a tail's VDS
-* eight tail units, so their mismatch, common to every tail, stays near 1 %
-xmk iref g dref vss sg13_lv_nmos w=20u l=0.13u ng=10
-xmref dref vgref vss vss sg13_lv_nmos w=128u l=0.5u ng=8
-
-* follower from the iref pin to the reference gate, about 10 uA in one narrow finger
-* its VGS holds the pin high enough for the replica device to stay saturated at ff, 100 C and 1.32 V,
-* so the pin reaches 0.96 V at 1.08 V and the host's source needs 0.12 V of compliance there
+* main reference, eight tail units, so their mismatch, common to every tail, stays near 1 %
+* seven sit under a replica pair device at the stages' current density (10 uA/um), whose source
+* then sits where a tail's drain does, so they run at a tail's VDS
 * the gates of both references are ports, joined to their drivers one level up so a bench can open the loops
-* the 2.4 pF on the pin is the loop's dominant pole, and the host's wiring on the pin only adds margin
-xmf vdd iref vg vss sg13_lv_nmos w=2u l=0.13u ng=1
-xrfb vg vss vss rhigh w=0.5u l=12u
+xmk iref g dref vss sg13_lv_nmos w=20u l=0.13u ng=10
+xmref dref vgref vss vss sg13_lv_nmos w=112u l=0.5u ng=7
+
+* the eighth unit's 24 to 29 uA across rppd sets the gates 0.36 to 0.53 V under the pin, so the
+* replica keeps its drain above its source at ff, 100 C and 1.32 V and the pin stays under 0.89 V
+* at 1.08 V; the 40 x 40 um cap_cmim on the pin keeps this loop stable (the bias_loop bench)
+xrls iref vg vss rppd w=0.5u l=34.6u
+xmls vg vg vss vss sg13_lv_nmos w=16u l=0.5u ng=1
 xcpin iref vss cap_cmim w=40u l=40u
 
 * 3 kOhm into about 15 pF of tail gates, which settles within 100 ns at power-up
@@ -31,10 +30,10 @@ xcfilt vbn vss cap_cmim w=20u l=20u
 xmrp vdd g rr vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 xmrs rr vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=1
 
-* feedback current: iref times the square of rsil over rppd, 0.35 of iref at tt
-* against the main tails it is 47 % higher at ss_hot than at ff_cold, so the feedback pairs
-* carry the bandwidth where the loads are slow and leave the gain where they are fast
-* a four-finger copy of the reference at a tail's VDS drops 0.19 V across rsil, and a matched
+* feedback current: iref times the square of rsil over rppd, 0.38 of iref at tt
+* per finger against the main tails it is 49 % higher at ss_hot than at ff_cold (0.88 against 0.59),
+* so the feedback pairs carry the bandwidth where the loads are slow and leave the gain where they are fast
+* a four-finger copy of the reference at a tail's VDS drops 0.2 V across rsil, and a matched
 * pmos pair in weak inversion puts the same drop across rppd
 xmc xc vbn vss vss sg13_lv_nmos w=64u l=0.5u ng=4
 xmkc w g xc vss sg13_lv_nmos w=10u l=0.13u ng=4
@@ -43,11 +42,12 @@ xmpd w w x vdd sg13_lv_pmos w=80u l=0.5u ng=16
 xmp a2 w y vdd sg13_lv_pmos w=80u l=0.5u ng=16
 xrp vdd y vss rppd w=2u l=23.1u
 
-* the same ratio again, on an nmos pair in weak inversion at 0.15 V
+* the same ratio again, on an nmos pair in weak inversion at 0.15 V; rppd's 18.03 um sets the level,
+* gain at ff_cold against bandwidth at ss_cold, each with iref 5 % low and the input 50 mV low
 xmnd a2 a2 sn vss sg13_lv_nmos w=40u l=1u ng=8
 xrs2 sn vss vss rsil w=0.5u l=158u
 xmno b2 a2 sp vss sg13_lv_nmos w=40u l=1u ng=8
-xrp2 sp vss vss rppd w=2u l=18.98u
+xrp2 sp vss vss rppd w=2u l=18.03u
 xmq1 b2 b2 vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 xmq2 d2 b2 vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 

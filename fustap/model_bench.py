@@ -234,18 +234,53 @@ def with_offsets(parameters, input_offset, node_offsets, loop_current):
 # transistor reference
 
 def transistor_figures(folder, ac):
+    """The transistor AC's figures; a band edge that the response does not cross is None."""
     frequency, closed = read_complex(folder / "closed.txt")
     level = 20 * np.log10(np.abs(closed[:, 0]))
     gain = float(np.interp(np.log10(model.GAIN_FREQUENCY), np.log10(frequency), level))
-    lower = model.crossing(frequency, level, gain - 3, rising=True)
-    upper = model.crossing(frequency, level, gain - 3, rising=False)
-    if lower is None or upper is None:
-        raise RuntimeError("the transistor AC does not cross -3 dB on both sides")
     return {
-        "gain_db": gain, "bandwidth_hz": upper, "lower_cutoff_hz": lower,
+        "gain_db": gain,
+        "bandwidth_hz": model.crossing(frequency, level, gain - 3, rising=False),
+        "lower_cutoff_hz": model.crossing(frequency, level, gain - 3, rising=True),
         "input_noise": need(ac, "closed_noise_nv") * 1e-9,
         "offset": need(ac, "vos_mv") * 1e-3 / 10 ** (gain / 20),
     }
+
+
+def bench_figures(parameters, transistor):
+    """The bench's figures by name, in print order; None where a band edge is not crossed."""
+    lower, upper = model.band_edges(parameters)
+
+    def scaled(value, unit):
+        return None if value is None else value / unit
+
+    error = None
+    if upper is not None and transistor["bandwidth_hz"] is not None:
+        error = abs(upper / transistor["bandwidth_hz"] - 1) * 100
+    return {
+        "gain_db": (model.gain_db(parameters), 4),
+        "bandwidth_ghz": (scaled(upper, 1e9), 5),
+        "lower_cutoff_mhz": (scaled(lower, 1e6), 5),
+        "input_noise_nv": (model.input_noise(parameters) * 1e9, 4),
+        "offset_mv": (model.residual_offset(parameters) * 1e3, 5),
+        "transistor_gain_db": (transistor["gain_db"], 4),
+        "transistor_bandwidth_ghz": (scaled(transistor["bandwidth_hz"], 1e9), 5),
+        "transistor_lower_cutoff_mhz": (scaled(transistor["lower_cutoff_hz"], 1e6), 5),
+        "transistor_input_noise_nv": (transistor["input_noise"] * 1e9, 4),
+        "transistor_offset_mv": (transistor["offset"] * 1e3, 5),
+        "bandwidth_error_pct": (error, 3),
+    }
+
+
+def print_figures(figures, out=None, err=None):
+    """Prints each figure that has a value; one that has none is named on stderr and left out,
+    so signoff finds no value for the rows that read it and fails them."""
+    out, err = out or sys.stdout, err or sys.stderr
+    for name, (value, digits) in figures.items():
+        if value is None:
+            print(f"fustap.model_bench: {name} has no value: the response does not cross -3 dB there", file=err)
+        else:
+            print(f"{name} = {value:.{digits}f}", file=out)
 
 
 def main():
@@ -262,25 +297,11 @@ def main():
         parameters = extract(folder, ac, dc)
         model.write_parameters(folder / "model_parameters.json", parameters)
         transistor = transistor_figures(folder, ac)
-        lower, upper = model.band_edges(parameters)
-        if lower is None or upper is None:
-            raise RuntimeError("the model's response does not cross -3 dB on both sides")
     except (RuntimeError, ValueError, OSError) as error:
         print(f"fustap.model_bench: {error}", file=sys.stderr)
         return 1
 
-    print(f"gain_db = {model.gain_db(parameters):.4f}")
-    print(f"bandwidth_ghz = {upper / 1e9:.5f}")
-    print(f"lower_cutoff_mhz = {lower / 1e6:.5f}")
-    print(f"input_noise_nv = {model.input_noise(parameters) * 1e9:.4f}")
-    print(f"offset_mv = {model.residual_offset(parameters) * 1e3:.5f}")
-    print(f"transistor_gain_db = {transistor['gain_db']:.4f}")
-    print(f"transistor_bandwidth_ghz = {transistor['bandwidth_hz'] / 1e9:.5f}")
-    print(f"transistor_lower_cutoff_mhz = {transistor['lower_cutoff_hz'] / 1e6:.5f}")
-    print(f"transistor_input_noise_nv = {transistor['input_noise'] * 1e9:.4f}")
-    print(f"transistor_offset_mv = {transistor['offset'] * 1e3:.5f}")
-    error = abs(upper / transistor["bandwidth_hz"] - 1) * 100
-    print(f"bandwidth_error_pct = {error:.3f}")
+    print_figures(bench_figures(parameters, transistor))
     return 0
 
 

@@ -114,9 +114,39 @@ def test_transistor_figures(tmp_path):
     assert figures["offset"] == pytest.approx(0.5e-3 / 10 ** (figures["gain_db"] / 20), rel=1e-9)
     assert figures["offset"] == pytest.approx(0.5e-3 / 10 ** 1.5, rel=0.003)
 
+    # no high-pass: the gain stands, the lower edge has no value
     write_complex(tmp_path / "closed.txt", response / (1j * FREQUENCY / 200e3) * (1 + 1j * FREQUENCY / 200e3))
-    with pytest.raises(RuntimeError):
-        model_bench.transistor_figures(tmp_path, {"closed_noise_nv": 3.0, "vos_mv": 0.5})
+    figures = model_bench.transistor_figures(tmp_path, {"closed_noise_nv": 3.0, "vos_mv": 0.5})
+    assert figures["lower_cutoff_hz"] is None
+    assert figures["bandwidth_hz"] == pytest.approx(2e9, rel=0.01)
+    assert figures["gain_db"] == pytest.approx(30.0, abs=0.02)
+
+
+def test_a_figure_with_no_value_is_left_out_and_named(capsys):
+    figures = {"gain_db": (-32.48528, 4), "lower_cutoff_mhz": (None, 5), "bandwidth_ghz": (1.26554, 5)}
+    model_bench.print_figures(figures)
+    printed = capsys.readouterr()
+    assert printed.out == "gain_db = -32.4853\nbandwidth_ghz = 1.26554\n"
+    assert "lower_cutoff_mhz has no value" in printed.err
+
+
+def test_bench_figures_of_a_response_with_no_lower_edge():
+    # one 20 dB stage with its pole at 10 GHz and no offset loop: flat down to DC, so no lower edge
+    g = 1e-3
+    c = g / (2 * math.pi * 10e9)
+    parameters = Parameters(stages=(Stage(gm=10 * g, g=g, c=c),), output=Stage(gm=g, g=g, c=c / 100),
+                            pairs=(), loop=None)
+    transistor = {"gain_db": 20.0, "bandwidth_hz": 5e9, "lower_cutoff_hz": None, "input_noise": 3e-9, "offset": 1e-4}
+    figures = model_bench.bench_figures(parameters, transistor)
+    assert figures["gain_db"][0] == pytest.approx(20.0, abs=0.01)
+    assert figures["bandwidth_ghz"][0] == pytest.approx(10.0, rel=0.01)
+    assert figures["lower_cutoff_mhz"][0] is None
+    assert figures["transistor_lower_cutoff_mhz"][0] is None
+    assert figures["transistor_bandwidth_ghz"][0] == pytest.approx(5.0)
+    # model at 10 GHz against the transistors' 5 GHz
+    assert figures["bandwidth_error_pct"][0] == pytest.approx(100.0, rel=0.02)
+    transistor["bandwidth_hz"] = None
+    assert model_bench.bench_figures(parameters, transistor)["bandwidth_error_pct"][0] is None
 
 
 def test_garbled_record(tmp_path):
