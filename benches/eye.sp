@@ -10,8 +10,9 @@ xdut inp inn outp outn iref vdd 0 fustap
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.xcore.xoffset.fp) v(xdut.xcore.xoffset.fn)
-* 10 ps steps: on the extracted core at tt the eye moves 0.4 mV from 2 ps steps, at 6 times the speed
-tran 10p 103.4n
+* 20 ps steps: on the extracted core the eye height moves 0.3 mV at tt and 0.06 mV at ss_hot from
+* 10 ps steps, and the jitter 0.0004 UI, in 0.55 of the time
+tran 20p 103.4n
 
 * offset-loop filter across the measured (second) pattern period
 let vfilt = v(xdut.xcore.xoffset.fp)-v(xdut.xcore.xoffset.fn)

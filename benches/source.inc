@@ -6,6 +6,10 @@
 * a 1 TOhm shunt on every node lets the operating point of the extracted core converge at the cold corners
 .option rshunt=1e12
 
+* Newton from the initial guess never converges on the whole amplifier, so the operating point
+* starts with gmin stepping, which saves about a third of each operating point
+.option noopiter
+
 vcm cm 0 {vdd-0.25+vcm_offset}
 ep tp cm dp 0 0.5
 en tn cm dp 0 -0.5
