@@ -340,7 +340,8 @@ foreach column $columns {
         set lines [dict create fg${k}p $y_fg_a fg${k}n $y_fg_b o${k}p $y_feedback_p o${k}n $y_feedback_n]
         lassign [pair_row $f 0 [snap [expr {$axis - $ng_f * [finger_pitch $l_f]}]] $y_bridge_f $lines] y_row x_first x_last
         set source($f) [list $x_first $x_last $y_row $y_track_f {}]
-        lset source($stage) end [list [expr {$x_first - 2.5}] [expr {$x_last + 1.5}]]
+        # the right edge stops short of the output drop on x_p, which a wide feedback pair reaches
+        lset source($stage) end [list [expr {$x_first - 2.5}] [expr {min($x_last + 1.5, $x_p - 0.9)}]]
         foreach {x_jog net_f y_f y_g} [list [expr {$x_first - 1.0}] o${k}p $y_feedback_p $y_gate_a \
                 [expr {$x_first - 1.8}] o${k}n $y_feedback_n $y_gate_b] {
             drop $x_jog $y_f $y_g
