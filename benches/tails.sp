@@ -64,6 +64,12 @@ foreach tail stage1_ratio stage2_ratio stage3_ratio stage4_ratio stage5_ratio st
   end
 end
 print stage1_mv stage2_mv stage3_mv stage4_mv stage5_mv stage6_mv stage7_mv feedback2_mv feedback4_mv feedback6_mv cml_mv offset_gm_mv reference_mv feedback_reference_mv least_mv
+
+* the iref pin's voltage and the unit currents, for the datasheet
+let pin_v = v(iref)
+let unit_ua = unit*1e6
+let unit_feedback_ua = unit_feedback*1e6
+print pin_v unit_ua unit_feedback_ua
 print stage1_ratio stage2_ratio stage3_ratio stage4_ratio stage5_ratio stage6_ratio stage7_ratio feedback2_ratio feedback4_ratio feedback6_ratio cml_ratio offset_gm_ratio ratio_min ratio_max
 .endc
 .end
