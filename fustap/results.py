@@ -2,6 +2,7 @@
 
 import csv
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -15,12 +16,15 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 # rows of the table: name in the configuration, label, number format
 ROWS = (
     ("gain", "Differential gain at 100 MHz", "{:.2f}"),
+    ("gain_mismatch", "Differential gain at 100 MHz, 20 mismatch samples", "{:.2f}"),
     ("bandwidth", "Bandwidth into 2 x 40 fF", "{:.2f}"),
+    ("bandwidth_mismatch", "Bandwidth into 2 x 40 fF, 20 mismatch samples", "{:.3f}"),
     ("input_capacitance", "Input capacitance per side at 1 GHz", "{:.1f}"),
     ("eye_height", "Eye height, 20 mVpp PRBS7", "{:.0f}"),
     ("input_noise", "Input-referred noise at 1 GHz", "{:.2f}"),
     ("offset", "Residual input offset, 3 sigma of 50 samples", "{:.2f}"),
     ("power", "Supply power with iref", "{:.2f}"),
+    ("output_swing", "Settled output swing", "{:.0f}"),
     ("function", "PRBS7 bit errors", "{:.0f}"),
     ("ddj", "Data-dependent jitter (stretch)", "{:.3f}"),
     ("lower_cutoff", "Lower cutoff (stretch)", "{:.2f}"),
@@ -101,6 +105,13 @@ def corner_text(values, row, corner, spec, form):
     if len(statistic) == 1 and len(found[statistic[0]]) == 2:
         low, high = sorted(found[statistic[0]])
         return f"{form.format(low)} to {form.format(high)}"
+
+    # a row judged in every sample gives the least and the largest of its samples
+    samples = [value for key, values in found.items() if re.fullmatch(rf"{corner} sample \d+", key) for value in values]
+    if samples and "statistic" not in spec:
+        if len(samples) != spec["samples"]:
+            raise ValueError(f"values.csv has {len(samples)} samples of {row} at {corner}, not {spec['samples']}")
+        return f"{form.format(min(samples))} to {form.format(max(samples))}"
     raise ValueError(f"values.csv has no single figure of {row} at {corner}")
 
 

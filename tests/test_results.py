@@ -84,3 +84,29 @@ def test_every_row_of_the_datasheet_is_in_the_configuration():
     specs = results.specifications(ROOT / "signoff" / "fustap.toml")
     assert {name for name, _, _ in results.ROWS} <= set(specs)
     assert results.drawn_cells(ROOT / "signoff" / "fustap.toml") == ["cascade", "offset_loop"]
+
+
+def sample_rows(path, lines):
+    specs = {"gain_mismatch": {"name": "gain_mismatch", "figure": "ac.gain_db", "min": 30, "unit": "dB",
+                               "samples": 3, "corners": ["ss_cold", "ss_cold_rlow"]}}
+    path.write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
+    table = results.table(results.read_values(path), specs, ["cascade"],
+                          rows=(("gain_mismatch", "Gain, samples", "{:.2f}"),))
+    return [line[7:] for line in table if line.startswith("     -")][-6:-1]
+
+
+def test_sample_spread_in_either_order(tmp_path):
+    # ss_cold_rlow's samples must not leak into ss_cold, whose name is its prefix
+    forward = [f"gain_mismatch,ss_cold sample {n},{v},dB,schematic" for n, v in ((1, 31.2), (2, 33.9), (3, 32.5))]
+    rlow = [f"gain_mismatch,ss_cold_rlow sample {n},{v},dB,schematic" for n, v in ((1, 30.1), (2, 30.4), (3, 30.9))]
+    cells_forward = sample_rows(tmp_path / "a.csv", forward + rlow)
+    cells_reverse = sample_rows(tmp_path / "b.csv", list(reversed(rlow)) + list(reversed(forward)))
+    assert cells_forward == cells_reverse
+    assert cells_forward == ["", "", "31.20 to 33.90", "30.10 to 30.90", ""]
+
+
+def test_a_missing_sample_is_refused(tmp_path):
+    lines = [f"gain_mismatch,ss_cold sample {n},{v},dB,schematic" for n, v in ((1, 31.2), (2, 33.9))]
+    lines += [f"gain_mismatch,ss_cold_rlow sample {n},30.5,dB,schematic" for n in (1, 2, 3)]
+    with pytest.raises(ValueError, match="2 samples"):
+        sample_rows(tmp_path / "c.csv", lines)
