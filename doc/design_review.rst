@@ -157,8 +157,8 @@ Review of the built design
    * - 21
      - The tails leave the finger ratio over the corners (0.90 of it for stage 1 at ss_cold_rlow, 1.14 at ff_cold), and at ss_hot 7 of 12 tails sit below their saturation voltage. The gain then spans 33.9 dB at ss_cold to 39.2 dB at ss_hot on the same resistor corner. A longer level-shift resistor (160 um) gains 0.95 dB at ss_cold_rlow and reaches 2.00 GHz at ss_hot but drives the reference device into triode at ss_hot.
      - minor (sets the margin of case 19)
-     - In part. The law carries less slope (T^0.4) with lower-VDSAT tails. The finger-ratio error remains (stage 1 tail at 0.97 of its ratio at ss_cold_rlow, 1.20 at ss_hot, 1.35 at ff_cold) and is set by a longer level shift so that it favours the two binding corners. A replica-tracking reference was not built.
-     - stage1_ratio printed by the tails bench at every corner; gain at ss_cold_rlow and bandwidth at ss_hot
+     - In part. The law carries less slope (T^0.4) with lower-VDSAT tails. The finger-ratio error remains (stage 1 tail at 0.97 of its ratio at ss_cold_rlow, 1.20 at ss_hot, 1.35 at ff_cold) and is set by a longer level shift so that it favours the two binding corners. The replica-held reference of case 41 later closed it.
+     - tail_ratio_low and tail_ratio_high at every crossing (signoff/schematic.toml)
    * - 22
      - The eye bench runs without mismatch. With the worst residual offset of the 50 tt samples applied at ss_cold_rlow, the jitter rises from 0.009 UI to 0.072 UI and the eye height falls from 491 mV to 484 mV. Scaled to the 3-sigma residual at that corner the jitter is estimated near 0.1 UI.
      - minor (stretch row)
@@ -287,7 +287,78 @@ Each block's short benches were run once, outside CI, at the crossings that the 
    * - 38
      - At 100 C and 1.08 V, tails sit below their saturation voltage at ff (-106 mV with rsil wcs), at tt (-29 mV) and at ss with rsil bcs (-11 mV). The level-shifted reference device is in triode (VDS 45 mV at ff), so the stage 1 tail carries up to 2.4 times its finger ratio, the power reaches 17.2 mW at ff, 100 C and 1.32 V, and the eye height 1.53 V. Every row of the specification still holds at every crossing. The gain, bandwidth, noise and eye are worst at or beside a locked corner (30.35 dB, 1.82 GHz, 3.81 nV/rtHz and 551 mV, each within 0.2 % of that corner's figure). The input capacitance reaches 97.9 fF at ff with rsil wcs, cap_cmim bcs, 100 C and 1.32 V, against 96.2 fF at ff_cold and 100 C.
      - serious
-     - None yet. The mend is a reference whose drain follows a replica tail node, with the law re-balanced. Two trials of it on the schematic were not kept: one had a second operating state, the other held the tails at 1.03 to 1.08 of their ratio but gave 29.2 dB at ff_cold (Design failures, Reference device in triode at the hot crossed corners). Listed as crossed_tail_headroom on the pending list.
-     - ``make crossed``: tails bench at every crossing
+     - The main reference under a replica pair device at a tail's VDS, with the law re-balanced (case 41). Two earlier trials were not kept (Design failures, Reference device in triode at the hot crossed corners).
+     - tail_headroom at every crossing and both ends of the input window, in CI (signoff/schematic.toml): least 8.7 mV (ss, rsil bcs, 100 C, 1.08 V, common mode 50 mV low)
 
-No layout of the bias tree or the output stage exists, so their routes and the top-level wiring stay estimates. Power-up and supply ripple were not simulated.
+No layout of the bias tree or the output stage exists, so their routes and the top-level wiring stay estimates.
+
+Review of the drawn core
+------------------------
+
+After the crossed-corner work one reviewer read the built netlists, benches and results and ran single-corner benches on the extracted core (mismatch samples of the ac bench, the reference current scaled off its law, operating points over process, supply and temperature, supply ripple, supply ramps). Cases 39 to 45 are that review's. The bias tree was then rebuilt (Design failures, Margin over mismatch and the reference tolerance), which also closed case 38, and cases 51 to 54 were met while doing so. Cases 46 to 50 belong to the review of the loss-of-signal detector's plan, which is not built yet. The figures in the last column are from the runs named there: rows of ``signoff run signoff/fustap.toml`` on the extracted cascade and offset loop, and rows of ``signoff run signoff/schematic.toml`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 39
+     - 20 fixed-seed mismatch samples on the extracted core take the gain to 29.99 dB at ss_cold_rlow and the bandwidth to 1.791 GHz at ss_hot. The nominal margins (0.35 dB and 18 MHz) were under 2.3 sigma.
+     - serious
+     - Every tail held at its finger ratio, the feedback pairs on a law of their own, the cascade re-balanced, and the main reference spread over eight tail units so that its mismatch, common to every tail, stays near 1 %.
+     - gain_mismatch and bandwidth_mismatch (locked), and both again with the input common mode 50 mV low: at least 31.58 dB (ff_cold, sample 15) and 1.863 GHz (ss_cold, sample 10); 31.46 dB and 1.859 GHz with the common mode low
+   * - 40
+     - The rows held only at the exact reference current. At 0.97 of its law the gain fell to 29.62 dB at ss_cold_rlow and the bandwidth to 1.778 GHz at ss_hot, and the datasheet stated no tolerance.
+     - serious
+     - The feedback law's level set between the gain at ff_cold and the bandwidth at ss_cold with iref 5 % low. The datasheet states a tolerance of 5 %.
+     - gain_reference_tolerance and bandwidth_reference_tolerance, iref at 0.95 and 1.05 of its law at both ends of the input window and at its centre, every corner: at least 30.63 dB (ff_cold) and 1.849 GHz (ss_cold), both with iref 5 % low and the common mode 50 mV low
+   * - 41
+     - The margins rested on the mirror error. The reference device was in triode, and the stage 1 tail ran at 0.97 to 1.35 of its finger ratio over the locked corners and up to 2.01 over the range.
+     - serious
+     - The main reference sits under a replica pair device whose gate is at a stage's output common mode, so it runs at a tail's VDS. A unit diode under rppd sets the gates below the pin, which keeps the replica out of triode. The feedback tails take their own reference, held at the replica tail node by a small amplifier.
+     - tail_ratio_low and tail_ratio_high at every crossing, both ends of the input window (schematic): 0.903 (ss, rsil bcs, 0 C, 1.08 V, common mode 50 mV low) to 1.087 (ss, rsil bcs, cap_cmim wcs, 0 C, 1.32 V, common mode 50 mV low), including sf and fs
+   * - 42
+     - After a 100 ns supply ramp the supply current took 2.3 us to reach 90 %, and the eye was closed at 300 ns. The 50 kOhm rhigh on vbn drove 15 to 20 pF of tail gates.
+     - serious for a lane that is powered down between bursts
+     - 3 kOhm of rppd with 0.6 pF of cap_cmim on vbn and on vbf.
+     - wake bench and wake_up row at the locked corners (schematic): the first 100 error-free bits begin 2.7 ns (ss_hot) to 45 ns (ff_cold) before the supply reaches 90 %
+   * - 43
+     - 20 samples at ss_hot gave a least tail VDS - VDSAT of -3.0 mV.
+     - minor
+     - With case 41.
+     - tail_headroom_mismatch, 20 samples at ss_cold_rlow with the input common mode 50 mV low, the corner and end of the window with the least headroom (schematic): least 6.8 mV (sample 18)
+   * - 44
+     - Supply ripple reached the differential output at up to 0.52 V/V in mismatch samples at ss_hot, and was not simulated by the project.
+     - minor
+     - Supply-rejection bench with mismatch samples, figures in the datasheet. No decoupling was added inside the IP.
+     - psrr bench and supply_ripple (stretch row), five samples at tt and ss_hot: up to 0.25 V/V differential and 4.7 uV at the input per mV (ss_hot, sample 3), 0.97 V/V in common mode
+   * - 45
+     - The settled output swing was not bounded. The CML tail carried 1.0 mA at tt instead of 0.75 mA, and the eye reached 1.53 V at the crossings.
+     - minor
+     - With case 41. The output tail is 25 units of the reference.
+     - output_swing at the locked corners (extracted) and output_swing_range at every crossing (schematic): 502 mV to 679 mV, and 498 mV to 715 mV over the range
+   * - 51
+     - With a follower between the pin and the reference gates and a replica whose current came from the same gate, one trial bias tree had a second state (pin at 6 V through the 1 TOhm shunt, replica off).
+     - serious
+     - The replica's gate is a resistive divider from vdd, which starts with the supply, and the follower was replaced by the rppd level shift.
+     - bias_startup_dc (operating point from both sides) and bias_startup_ramp (100 ns and 10 us ramps) at the locked corners (schematic): every point within 5 uV of the operating point
+   * - 52
+     - The bias tree's own loops (the pin node through the replica, and the feedback reference's amplifier) have no stability row.
+     - serious
+     - 2.4 pF of cap_cmim on the pin and 1.35 pF on the amplifier's output.
+     - bias_loop bench (double injection at each loop's break) and bias_loop_stability at every crossing (schematic): least 70.2 degrees (ff_cold, 0 C, 1.32 V), including sf and fs
+   * - 53
+     - A shared reference of four fingers carries its own mismatch into every tail at once, and that part does not average over the stages. It was about 0.4 dB of the gain's sigma.
+     - minor
+     - Eight reference units (seven under the replica, one in the level shift).
+     - gain_mismatch
+   * - 54
+     - The power over the range was unbounded, with 17.2 mW at ff, 100 C and 1.32 V.
+     - minor
+     - With case 41.
+     - power_range at every crossing (schematic): 6.9 mW to 12.2 mW (ff, rsil bcs, cap_cmim wcs, 100 C, 1.32 V)
+

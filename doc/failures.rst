@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note gives what failed, in which run, its cause and the fix. All runs are on the schematic.
+Each note gives what failed, in which run, its cause and the fix. Runs are on the schematic unless the note says otherwise.
 
 Last stage starved by the output stage
 --------------------------------------
@@ -88,4 +88,37 @@ No fix was taken. The mend is a reference device whose drain follows a replica o
 #. A replica input device (6 um) between the iref node and the reference device's drain, its gate on a replica of stage 1's output common mode (two unit fingers from the mirror gate through 352 um of rsil), a follower from the iref node to the mirror gate and 5 pF on the iref node. The replica's current comes from the same gate, so the loop has a second state (gate high, replica common mode at ground, replica device off), and the operating point settled there at tt, ss_hot, ss_cold and ss_cold_rlow.
 #. The same with the replica common mode from an rhigh divider at 0.75 of vdd. The stage 1 tail then sat at 1.03 to 1.08 of its finger ratio over every crossing, and at the nominal input common mode every tail held its saturation voltage at 100 C and 1.08 V at tt and ff, but at ss with rsil bcs the least sat 18 mV below it. The ac bench gave 2.09 GHz at ss_hot (2.13 GHz with the netlist's bias tree) and 30.5 dB at ss_cold_rlow, but 29.2 dB at ff_cold (35.7 dB with the netlist's bias tree): with the ratio held, the cold ff corner loses about a quarter of its current (by the same arithmetic), which lowers Vdrop in every stage.
 
-The netlist's level shift gives the fast corners more current than the slow ones, which holds the gain at ff_cold. A replica reference must get that from its law or its replica, and its start-up and its loop's stability must be shown. The case stays on the pending list as crossed_tail_headroom.
+The netlist's level shift gave the fast corners more current than the slow ones, which held the gain at ff_cold. A replica reference must get that from its law or its replica, and its start-up and its loop's stability must be shown. The case was closed by the bias tree of the next note.
+
+Margin over mismatch and the reference tolerance
+------------------------------------------------
+
+With the locked mismatch rows, 20 samples on the extracted core took the gain to 29.9985 dB at ss_cold_rlow (sample 3) and the bandwidth to 1.791 GHz at ss_hot, and 3 % less reference current broke both rows. The margin came from the mirror error of the previous note. The attempts below were run as single-corner ac, tails and operating-point benches, first on the schematic and then with the drawn cascade and offset loop extracted.
+
+#. Every tail held at its finger ratio by a replica reference, with the T^0.4 law and the old cascade, gave 28.8 dB at ff_cold on the schematic. Held at its ratio, the cold fast corner loses the current that the mirror error gave it, and no single law for every tail gave both 30 dB at ff_cold and 1.8 GHz at ss_hot.
+#. A reference with a beta-multiplier law gave ff_cold more current than ss_hot, the wrong way for the bandwidth, and was not kept.
+#. The feedback pairs' tails on their own line, whose current follows iref times rsil over rppd once, spread the feedback current over the corners too little. The square of the ratio, two translinear loops in weak inversion, added 0.6 dB at ff_cold and 4.4 % of bandwidth at ss_hot against the single ratio, and was kept.
+#. Feedback current moved from pair 2 to pair 6, and a wider output pair (5.6 % of bandwidth per dB of gain), each traded gain for bandwidth at a worse rate than the feedback law, and neither was kept.
+#. A PTAT reference whose replica pair device had a resistor in its drain had a second operating state, with the pin pulled to 6 V through the 1 TOhm shunt and the replica off. The replica's gate now comes from a resistive divider on vdd.
+#. A follower from the pin to the tail gates made every operating point about five times slower (34 s against 8 s for two offset samples), and the reference loop needed its own compensation. It was replaced by one tail unit under rppd between the pin and the gates. With that unit 4 um wide the stage 1 tail reached 1.166 of its ratio at ff, 100 C and 1.32 V, because the replica left saturation; at 16 um it stays under 1.09.
+#. The first output stage of 28 units gave a settled swing of 741 mV at a crossing, above 720 mV. It has 25.
+#. With the main reference at four units, its own mismatch, common to every tail, was about 0.40 dB of the gain's sigma in 20 samples. Eight units took it to 0.32 dB.
+#. With the divider at 0.79 of vdd the stage 1 tail sat at 0.8995 of its ratio at ss with rsil bcs, 0 C, 1.08 V and the input 50 mV low. At 0.787 it holds 0.903.
+
+The bias tree that was kept holds the main reference at a tail's VDS under a replica pair device, sets its gates one rppd drop under the pin, and feeds the feedback pairs from a reference of their own at the replica tail node, through the squared law. Against the main tails, the feedback tails then carry 0.59 of a finger's current at ff_cold and 0.88 at ss_hot. The second rppd of the law (18.03 um) sets the trade between the gain at ff_cold and the bandwidth at ss_cold, each with iref 5 % low and the input 50 mV low. Every row and the locked mismatch rows are met with it on the extracted core.
+
+Bias loop bench
+---------------
+
+The first bias_loop bench took the current part of the double injection with the wrong sign and gave phase margins near 445 degrees, which no real loop has. The sign was corrected before any margin was recorded.
+
+Model bench on a collapsed amplifier
+------------------------------------
+
+With the planted stage 1 tail at 12 of 48 fingers the amplifier's response no longer crosses -3 dB below its 100 MHz gain, and the model bench stopped before it printed anything, so the planted fault was reported as not caught by the model's gain. The bench now prints every figure that has a value and names the others, and the model's gain (-32.5 dB at tt) fails its row.
+
+
+Metal3 spacing in the cascade after the feedback pairs grew
+-----------------------------------------------------------
+
+With the feedback pair around stages 2 and 3 at 27 fingers, the layout script moved stage 3's source drop to the right of the pair's keep-out, 0.27 um from the o3p drop, and KLayout DRC of the cascade reported Metal3 spacing (M3.b) there. The keep-out now ends 0.9 um short of the output drop, and DRC and LVS pass (``signoff run signoff/cascade.toml``).

@@ -2,7 +2,7 @@
 
 Fustap is an inductorless limiting amplifier for the optical receiver lanes of a many-core processor, built at transistor level on IHP SG13G2. It takes the differential output of a transimpedance stage, tens of millivolts at 2.5 Gb/s, and drives a CML swing of about 600 mV differential into the next stage's input of 40 fF per side.
 
-The gain comes from a cascade of seven resistively loaded NMOS differential pairs. From stage 2 on, each pair is 1.2 times smaller than the one before (down-scaling), so each stage drives a lighter load. Active-feedback pairs around stages 2 and 3, 4 and 5, and 6 and 7 and cross-coupled neutralisation capacitors on every stage extend the bandwidth without spiral coils, which keeps the lane free of magnetic coupling into its neighbours. An offset-cancellation loop senses the last gain stage through an rhigh and cap_cmim low-pass and steers current into the loads of stage 1. Every tail is mirrored from one reference current, a voltage proportional to T^0.4 over a kit rsil resistor, so the voltage drop across each load follows the rsil corner and the stage gain holds over the resistor corners. The level shift in the bias tree puts the tails above their finger ratio where the bandwidth binds (1.20 at ss_hot) and near it where the gain binds (0.97 at ss_cold_rlow).
+The gain comes from a cascade of seven resistively loaded NMOS differential pairs. From stage 2 on, each pair is 1.2 times smaller than the one before (down-scaling), so each stage drives a lighter load. Active-feedback pairs around stages 2 and 3, 4 and 5, and 6 and 7 and cross-coupled neutralisation capacitors on every stage extend the bandwidth without spiral coils, which keeps the lane free of magnetic coupling into its neighbours. An offset-cancellation loop senses the last gain stage through an rhigh and cap_cmim low-pass and steers current into the loads of stage 1. Every tail is mirrored from one reference current, a voltage proportional to absolute temperature over a kit rsil resistor, so the voltage drop across each load follows the rsil corner and the stage gain holds over the resistor corners. The bias tree holds every tail at its finger ratio, its main reference under a replica of a stage's input device. The feedback pairs' tails take their own line, whose current follows the square of the rsil to rppd ratio, so the feedback pairs carry more current where the loads are slow (bandwidth) and less where they are fast (gain).
 
 ```
             50 ohm      +----------------------------------- cascade -----------------------------------+
@@ -11,7 +11,8 @@ The gain comes from a cascade of seven resistively loaded NMOS differential pair
                         |  |       +--<----+       +--<----+       +--<----+                                |  |
                         +--|------------------------------------------------------------------------------+  |
                            +--- Gm pair <--- rhigh + cap_cmim low-pass <------------------------------------+   offset_loop
-   iref (100 uA at tt, T^0.4 over rsil) --- bias_tree --- vbn --- every tail
+   iref (206 uA at tt, PTAT over rsil) --- bias_tree --- vbn --- every main tail
+                                                      +-- vbf --- the feedback pairs' tails
 ```
 
 doc/datasheet.rst is the reference manual: ports, the reference current and its law, operating conditions, the results per corner from the sign-off run, the behavioural model and its PRBS15 eyes, the layouts and what was not checked. Fustap has no logic.
@@ -22,10 +23,10 @@ Each block is one flat subcircuit in its own file, with the reason for each size
 
 | File | Subcircuit | Contents |
 |---|---|---|
-| circuits/cascade.sp | cascade | seven stages with rsil loads and 12 um tail fingers, three active-feedback pairs, neutralisation on every stage; every stage output and every feedback pair's gate pair is a port |
+| circuits/cascade.sp | cascade | seven stages with rsil loads and 16 um tail fingers on vbn, three active-feedback pairs with their tails on vbf, neutralisation on every stage; every stage output and every feedback pair's gate pair is a port |
 | circuits/offset_loop.sp | offset_loop | 1 MOhm rhigh per side with a 3.3 pF floating cap_cmim, lightly degenerated 32 um Gm pair with two tails |
-| circuits/bias_tree.sp | bias_tree | reference device of four tail fingers with an rsil level shift, rhigh and cap_cmim filter on vbn |
-| circuits/cml_output.sp | cml_output | 24 um NMOS pair with 391 ohm rsil loads and a 0.75 mA tail |
+| circuits/bias_tree.sp | bias_tree | main reference of seven tail fingers under a replica input device, one finger under rppd between the pin and the gates, the feedback reference held at a replica tail node by a small amplifier, the squared rsil to rppd law, rppd and cap_cmim filters on vbn and vbf |
+| circuits/cml_output.sp | cml_output | 28 um NMOS pair with 391 ohm rsil loads and a tail of 25 fingers |
 | circuits/fustap.sp | fustap, fustap_core | wiring of the four blocks and the estimated loads of the routes between them |
 
 The cascade and the offset loop are drawn, and every bench runs on their extracted netlists. The bias tree and the output stage stay schematic. The routes between blocks are not drawn, so their loads stay as estimates in wires_route (input pins, o1 to the offset loop, o7 to the output stage and the offset loop, the straps that close the feedback pairs, output pins), with coupling between the p and n lines. fustap_core brings out every loop as a pair of ports (the three feedback pairs' gates and the offset loop's sense inputs), so a bench can open one loop and inject in series with it. The top level, fustap, closes them all.
@@ -35,8 +36,8 @@ The cascade and the offset loop are drawn, and every bench runs on their extract
 | Port | Direction | Description |
 |---|---|---|
 | inp, inn | input | differential input, DC coupled, common mode vdd - 0.25 V within 50 mV |
-| outp, outn | output | CML output into 40 fF per side, an eye height of 551 mV to 858 mV differential over the locked corners and up to 1.53 V over the crossed corners |
-| iref | input | reference current, 100 uA at tt and proportional to T^0.4 over rsil, sunk by the bias tree |
+| outp, outn | output | CML output into 40 fF per side, a settled swing of 502 mV to 679 mV differential over the locked corners and 498 mV to 715 mV over the operating range |
+| iref | input | reference current, 206 uA at tt, 0.103 V times T / 300.15 K over a kit rsil 4 um by 285.7 um, within 5 %, sunk by the bias tree at 0.54 V to 0.89 V |
 | vdd | supply | 1.08 V to 1.32 V |
 | vss | ground | substrate and ground |
 
@@ -46,7 +47,7 @@ Each drawn block is one Magic script in layout/ that calls the kit's device gene
 
 | Block | Area | Matching | Sign-off (signoff/BLOCK.toml) |
 |---|---|---|---|
-| cascade | 28,061 um2 (226.3 um by 124.0 um) | stage 1 pair in common centroid (ABBA by quarters) with dummies, other pairs interdigitated, loads of a stage side by side, every tail in one row with dummies, neutralisation capacitors mirrored about each stage's axis, drain lines on the far side of the gate row | SIGNOFF PASS: no DRC error, LVS match of 58 devices and 25 ports, 789 fF of extracted wiring, common-centroid fault caught by LVS |
+| cascade | 24,070 um2 (236.0 um by 102.0 um) | stage 1 pair in common centroid (ABBA by quarters) with dummies, other pairs interdigitated, loads of a stage side by side, every tail in one row with dummies, neutralisation capacitors mirrored about each stage's axis, drain lines on the far side of the gate row | SIGNOFF PASS: no DRC error, LVS match of 58 devices and 26 ports, 1019 fF of extracted wiring, common-centroid fault caught by LVS |
 | offset_loop | 5,141 um2 (74.5 um by 69.0 um) | rhigh strips of the two sides interleaved, Gm pair in common centroid with dummies, tails side by side, the floating cap_cmim between the two sides, fp and fn labelled | SIGNOFF PASS: no DRC error, LVS match, 182 fF of extracted wiring, filter pole 13.5 kHz to 27.4 kHz |
 
 Besides its area, each block configuration has one row that a bench measures: the gain of the whole amplifier around the drawn cascade, and the pole of the drawn offset loop's sense filter (10 kHz to 40 kHz, the project's own bound around its 20 kHz). The extracted wiring is capacitance only.
@@ -57,32 +58,37 @@ Besides its area, each block configuration has one row that a bench measures: th
 
 ## Results
 
-Figures are from the sign-off run `signoff run signoff/fustap.toml` with the cascade and the offset loop extracted, which CI makes on every landing, and from the same benches on the schematic (`signoff sim signoff/fustap.toml BENCH --schematic`, run once for this table). The schematic column has no wire loads inside the drawn blocks, because their estimates left the top level when the blocks were drawn. Worst is over the five corners tt, ss_hot, ss_cold, ss_cold_rlow and ff_cold at the nominal input common mode. The offset is three sample standard deviations of 50 fixed-seed mismatch samples. signoff words every row of a models configuration as met or missed on the schematic, but that run's cells.spice holds the extracted cascade and offset loop (579 device instances), and its notes list only the bias tree and the output stage as simulated from their SPICE netlists.
+Figures are from the sign-off run `signoff run signoff/fustap.toml` with the cascade and the offset loop extracted, which CI makes on every landing, and from the same benches on the schematic (`signoff sim signoff/fustap.toml BENCH --schematic`, run once for this table). The schematic column has no wire loads inside the drawn blocks, because their estimates left the top level when the blocks were drawn. Worst is over the five corners tt, ss_hot, ss_cold, ss_cold_rlow and ff_cold at the nominal input common mode. The offset is three sample standard deviations of 50 fixed-seed mismatch samples. signoff words every row of a models configuration as met or missed on the schematic, but that run's cells.spice holds the extracted cascade and offset loop (662 extracted MOS devices device instances), and its notes list only the bias tree and the output stage as simulated from their SPICE netlists.
 
 | Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst | Where |
 |---|---|---|---|---|---|
-| Differential gain at 100 MHz | at least 30 dB | 35.5 dB | 35.5 dB | 30.3 dB | ss_cold_rlow |
-| Bandwidth into 2 x 40 fF | at least 1.8 GHz | 2.72 GHz | 2.32 GHz | 1.82 GHz | ss_hot |
-| Input capacitance per side at 1 GHz | at most 100 fF | 73.9 fF | 87.6 fF | 92.7 fF | ff_cold |
-| Eye height, 20 mVpp PRBS7 at 2.5 Gb/s | at least 350 mV | 782 mV | 781 mV | 551 mV | ss_cold_rlow |
-| Input-referred noise at 1 GHz | at most 4 nV/rtHz | 3.05 nV/rtHz | 3.07 nV/rtHz | 3.80 nV/rtHz | ss_hot |
-| Residual input offset, 3 sigma | within 3 mV | not run | -0.91 mV to 1.05 mV |  | tt samples |
-| Supply power with iref | at most 11 mW | 9.91 mW | 9.91 mW |  | tt |
+| Differential gain at 100 MHz | at least 30 dB | 33.2 dB | 33.2 dB | 32.1 dB | ff_cold |
+| The same, 20 mismatch samples | at least 30 dB | not run | 32.8 dB to 33.8 dB | 31.6 dB | ff_cold, sample 15 |
+| Bandwidth into 2 x 40 fF | at least 1.8 GHz | 2.50 GHz | 2.03 GHz | 1.91 GHz | ss_cold |
+| The same, 20 mismatch samples | at least 1.8 GHz | not run | 1.98 GHz to 2.05 GHz | 1.86 GHz | ss_cold, sample 10 |
+| Input capacitance per side at 1 GHz | at most 100 fF | 72.2 fF | 85.7 fF | 88.9 fF | ff_cold |
+| Eye height, 20 mVpp PRBS7 at 2.5 Gb/s | at least 350 mV | 572 mV | 572 mV | 507 mV | ss_cold_rlow |
+| Input-referred noise at 1 GHz | at most 4 nV/rtHz | 3.24 nV/rtHz | 3.27 nV/rtHz | 3.79 nV/rtHz | ss_hot |
+| Residual input offset, 3 sigma | within 3 mV | not run | -1.17 mV to 1.21 mV |  | tt samples |
+| Supply power with iref | at most 11 mW | 9.10 mW | 9.10 mW |  | tt |
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | every corner |
-| Offset loop phase margin | at least 60 deg | 95.9 deg | 95.3 deg | 95.0 deg | ss_hot |
-| Peaking with feedback pairs closed | at most 1 dB | 0.01 dB | 0.10 dB | 0.12 dB | ss_hot |
-| Feedback pairs' least phase margin (project row) | at least 45 deg | 121 deg | 122 deg | 116 deg | ss_hot |
-| Data-dependent jitter (stretch) | at most 0.15 UI | 0.010 UI | 0.010 UI | 0.023 UI | ss_hot |
-| Lower cutoff (stretch) | at most 1 MHz | 0.21 MHz | 0.21 MHz | 0.30 MHz | ff_cold |
-| Model bandwidth error (model against the transistor AC) | at most 10 % | not run | 2.65 % | 3.57 % | ff_cold |
+| Offset loop phase margin | at least 60 deg | 98.7 deg | 98.2 deg | 96.4 deg | ss_cold |
+| Peaking with feedback pairs closed | at most 1 dB | 0.01 dB | 0.07 dB | 0.08 dB | ss_cold |
+| Feedback pairs' least phase margin (project row) | at least 45 deg | 130 deg | 130 deg | 106 deg | ss_hot |
+| Settled output swing (project row) | 480 mV to 720 mV | 565 mV | 565 mV | 502 mV and 679 mV | ss_cold_rlow and ss_hot |
+| Data-dependent jitter (stretch) | at most 0.15 UI | 0.012 UI | 0.017 UI | 0.032 UI | ss_hot |
+| Lower cutoff (stretch) | at most 1 MHz | 0.15 MHz | 0.15 MHz | 0.20 MHz | ff_cold |
+| Model bandwidth error (model against the transistor AC) | at most 10 % | not run | 3.36 % | 3.65 % | ff_cold |
 
-Gain, bandwidth, input capacitance, noise and eye height are also run with the input common mode at both ends of its window (vdd - 0.30 V and vdd - 0.20 V). On the extracted core the worst figures there are 30.2 dB, 1.81 GHz, 3.88 nV/rtHz and 544 mV with the common mode 50 mV low (at ss_cold_rlow, ss_hot, ss_hot and ss_cold_rlow) and 93.4 fF with it 50 mV high (ff_cold). The input capacitance at 0 C and 100 C at every corner reaches 96.2 fF (ff_cold at 100 C). The offset at every corner (50 samples each) reaches -1.39 mV to 1.61 mV (3 sigma, ss_cold_rlow). Five mismatch samples at ss_hot and ss_cold_rlow give an eye height of at least 533 mV and jitter of at most 0.061 UI. With every route load between blocks doubled, the bandwidth at ss_hot is 1.70 GHz, below 1.8 GHz (stretch row). A schematic-only run of every tail (signoff/schematic.toml) keeps each tail at least 2.2 mV above its saturation voltage at every corner and both ends of the window.
+Gain, bandwidth, input capacitance, noise and eye height are also run with the input common mode at both ends of its window (vdd - 0.30 V and vdd - 0.20 V), where the worst figures on the extracted core are 31.96 dB (ff_cold), 1.909 GHz (ss_cold), 3.87 nV/rtHz (ss_hot) and 507 mV (ss_cold_rlow), each with the common mode 50 mV low, and 89.6 fF (ff_cold) with it 50 mV high. The locked mismatch rows hold in every one of 20 samples at every corner: the least gain is 31.58 dB (ff_cold, sample 15) and the least bandwidth 1.863 GHz (ss_cold, sample 10), and 31.46 dB and 1.859 GHz with the common mode 50 mV low. With the reference current at 0.95 and 1.05 of its law across the input window, the gain is at least 30.63 dB (ff_cold) and the bandwidth at least 1.849 GHz (ss_cold), so every binding row holds within 5 % of the law. The offset at every corner (50 samples each) reaches -1.23 mV to 1.27 mV (3 sigma). Five mismatch samples at ss_hot and ss_cold_rlow give an eye height of at least 503 mV and jitter of at most 0.065 UI. With every route load between blocks doubled, the bandwidth is at least 1.840 GHz at ss_cold (stretch row). Supply ripple reaches the input at up to 4.7 uV per mV in five mismatch samples at tt and ss_hot (stretch row).
 
-Outside CI, `make crossed` ran every block's short benches once at the crossings that the specification's ranges allow: ss, tt and ff each against both rsil and both cap_cmim corners, at 1.08 V and 1.32 V and at 0 C and 100 C, with the cascade and offset loop extracted (crossings/, doc/crossed_corners.md from that run). Every row of the specification held there, with the input capacitance at up to 97.9 fF (ff, rsil wcs, cap_cmim bcs, 100 C, 1.32 V). The tails bench did not: at 100 C and 1.08 V tails sit up to 106 mV below their saturation voltage at ff and 29 mV at tt, because the level-shifted reference device is in triode there and the stage 1 tail carries up to 2.4 times its finger ratio. The power then reaches 17.2 mW and the eye height 1.53 V at ff. This is on the pending list as crossed_tail_headroom (doc/failures.rst, Reference device in triode at the hot crossed corners).
+signoff/schematic.toml runs the short benches on the schematic at every crossing of the operating range (ss, tt, ff, sf and fs against both rsil and both cap_cmim corners, 1.08 V and 1.32 V, 0 C and 100 C, the input window for the tails) and gates CI. Every tail stays at 0.90 to 1.09 of its finger ratio and at least 8.7 mV above its saturation voltage (6.8 mV in 20 samples at ss_cold_rlow with the common mode 50 mV low), the power stays between 6.9 mW and 12.2 mW (ff, rsil bcs, 100 C, 1.32 V), the settled output swing between 498 mV to 715 mV, and the bias tree's loops keep 70 degrees of phase margin. The bias reaches the same point after 100 ns and 10 us supply ramps and sweeps from both sides (within 5 uV), and after a 100 ns ramp the first 100 error-free bits of PRBS7 begin 2.7 ns (ss_hot) to 45 ns (ff_cold) before the supply reaches 90 %.
 
-The model bench fits the behavioural model to block runs of the same netlists at each corner (doc/datasheet.rst, Behavioural model). Against the transistors of the same run its gain is within 0.02 dB, its noise within 1.1 % and its lower cutoff within 1.4 % at every corner, and its worst figures are 30.36 dB (ss_cold_rlow) and 3.84 nV/rtHz (ss_hot). Over five mismatch samples at tt its residual offset spans -1.36 mV to 1.52 mV (3 sigma).
+`make crossed` runs the long benches (ac, input capacitance, noise, power, both loops, eye) once at the same crossings with the core extracted, outside CI. It was not repeated for this bias tree, so doc/crossed_corners.md still holds the previous design's run.
 
-Every binding row is met on the extracted core, but two with little to spare. The bandwidth at ss_hot is 1 % above its row with the common mode 50 mV low, and the gain at ss_cold_rlow 0.17 dB above its row there, and the two bind against each other through the feedback pairs' loop gain. The stretch row with doubled routes is missed, so the top-level routes must stay near their estimate. doc/failures.rst records how extraction first cost 11 % of bandwidth and 11 fF of input capacitance and how the design was reworked.
+The model bench fits the behavioural model to block runs of the same netlists at each corner (doc/datasheet.rst, Behavioural model). Against the transistors of the same run its bandwidth is within 3.7 % at every corner (model_agreement, worst at ff_cold), its gain within 0.013 dB, its noise within 1.6 % and its lower cutoff within 0.8 %. Over five mismatch samples at tt its residual offset spans -0.54 mV to 0.86 mV (3 sigma).
+
+doc/failures.rst records how the mismatch and reference-tolerance margins were won and what was tried and not kept.
 
 ![PRBS7 eye at tt](doc/eye_tt.png)
 
@@ -90,25 +96,26 @@ The eye is from `make` (the eye bench at tt, cascade and offset loop extracted).
 
 ## Sizing sweep
 
-N, h, the current density, Vdrop, the feedback loop gain T and the reference law come from `python3 -m fustap.sweep`, fed with gm, gds, Cgg, Cgd, Cdd and drain noise per micron of sg13_lv_nmos, the 12 um tail finger with its VDSAT, the offset Gm device and the rsil and cap_cmim values that `python3 -m fustap.devices` measures in ngspice at every corner (fustap/data/devices.json, generated). It judges bandwidth at ss_hot, gain at ss_cold_rlow and ss_hot, noise and gm1 at ss_hot and the headroom of every tail at ss_hot and ss_cold_rlow, against the plan's budgets. No point of the grid meets every budget, so the sweep takes the point with the least summed shortfall.
+N, h, the current density, Vdrop, the feedback loop gain T and the reference law come from `python3 -m fustap.sweep`, fed with gm, gds, Cgg, Cgd, Cdd and drain noise per micron of sg13_lv_nmos, the 16 um tail finger with its VDSAT, the offset Gm device and the rsil, rppd and cap_cmim values that `python3 -m fustap.devices` measures in ngspice at every corner (fustap/data/devices.json, generated). It takes the reference's PTAT law over rsil and the feedback tails' squared rsil to rppd law, stages 2 on at 1/1.4 of stage 1's current density and stage 7 at 1.4 times the taper. It judges bandwidth at ss_hot, gain at ss_cold_rlow and ss_hot, noise and gm1 at ss_hot and the headroom of every tail at ss_hot and ss_cold_rlow, against the plan's budgets. No point of the grid meets every budget, so the sweep takes the point with the least summed shortfall.
 
-The netlist is not the sweep's choice. The sweep takes every tail at its finger ratio, while the bias tree's level shift moves the tails off it on purpose, and the netlist keeps the stage 2 to 7 widths drawn for a 44 um stage 1 after stage 1 was cut to 40 um for the extracted input capacitance. tests/test_cascade_point.py keeps these differences as six strict expected failures, and signoff/pending lists them. doc/failures.rst records three attempts to bring the sweep to the netlist's point, none of which was kept.
+The netlist is not the sweep's choice. The sweep chooses 14 uA/um, Vdrop 0.22 V and T = 0.8, where the netlist is drawn at 15 uA/um, 0.26 V and T = 1.2, and the sweep's model of the feedback law, the stage 1 headroom and the bandwidth at ss_hot differs from the transistors (the gain at ff_cold, which binds on the transistors, is not among its targets). tests/test_cascade_point.py keeps these differences as ten strict expected failures, and signoff/pending lists them. doc/failures.rst records three attempts to bring the sweep to the netlist's point, none of which was kept.
 
 | | Chosen point (sweep model) | Plain taper (sweep model) | Netlist's point (sweep model) | Netlist (extracted) |
 |---|---|---|---|---|
-| N, h | 7, 1.2 | 5, 1.2 | 7, 1.2 | 7, 1.11 then 1.2 |
-| Density at tt, Vdrop at tt | 13.0 uA/um, 0.26 V | 15.0 uA/um, 0.22 V | 14.5 uA/um, 0.26 V | 14 uA/um, 0.23 to 0.26 V at the finger ratio |
-| Feedback loop gain T at tt | 1.2 | 0 | 1.2 | 1.32, 1.46 and 1.28 (feedback bench) |
-| Reference law | PTAT over rsil | PTAT over rsil | T^0.4 over rsil | T^0.4 over rsil |
-| Gain at ss_cold_rlow | 31.0 dB | 32.1 dB | 30.5 dB | 30.3 dB |
-| Gain at ss_hot | 38.4 dB | 42.4 dB | 33.6 dB | 37.2 dB |
-| Bandwidth at tt | 2.20 GHz | 1.47 GHz | 2.37 GHz | 2.32 GHz |
-| Bandwidth at ss_hot | 1.96 GHz | 1.12 GHz | 1.92 GHz | 1.82 GHz |
-| Input capacitance at ff_cold | 85.0 fF | 85.0 fF | 85.0 fF | 92.7 fF |
-| Noise at ss_hot, 1 GHz | 3.60 nV/rtHz | 3.49 nV/rtHz | 3.75 nV/rtHz | 3.80 nV/rtHz |
-| Cascade current at tt | 5.08 mA | 4.49 mA | 5.63 mA | |
+| N, h | 7, 1.2 | 5, 1.2 | 7, 1.2 | 7, 1.15 to 1.2 from stage 2 to 6 |
+| Density at tt, Vdrop at tt | 14.0 uA/um, 0.22 V | 14.0 uA/um, 0.20 V | 15.0 uA/um, 0.26 V | 15 uA/um, 0.26 V |
+| Feedback loop gain T at tt | 0.8 | 0 | 1.2 | 1.23, 1.37 and 1.19 (feedback bench) |
+| Reference law | PTAT over rsil | PTAT over rsil | PTAT over rsil | PTAT over rsil |
+| Gain at ss_cold_rlow | 34.2 dB | 32.0 dB | 36.9 dB | 33.08 dB |
+| Gain at ss_hot | 36.3 dB | 41.9 dB | 36.5 dB | 34.58 dB |
+| Gain at ff_cold (not judged by the sweep) | 32.8 dB | 30.4 dB | 35.7 dB | 32.07 dB |
+| Bandwidth at tt | 1.88 GHz | 1.25 GHz | 2.19 GHz | 2.03 GHz |
+| Bandwidth at ss_hot | 2.03 GHz | 0.96 GHz | 2.44 GHz | 1.96 GHz |
+| Input capacitance at ff_cold | 85.0 fF | 85.0 fF | 85.0 fF | 88.9 fF |
+| Noise at ss_hot, 1 GHz | 3.52 nV/rtHz | 3.54 nV/rtHz | 3.34 nV/rtHz | 3.79 nV/rtHz |
+| Cascade current at tt | 5.44 mA | 4.45 mA | 5.75 mA | |
 
-The sweep columns are from `python3 -m fustap.sweep --point 7 1.2 14.5 0.26 1.2 t04_rsil`, the last from the sign-off run above.
+The sweep columns are from `python3 -m fustap.sweep --point 7 1.2 15 0.26 1.2 ptat_rsil`, the last from the sign-off run above.
 
 ![(N, h) surface](doc/sweep_nh.png)
 
@@ -132,7 +139,7 @@ make setup test    # installs the Python packages, runs pytest, builds the GDS, 
 | signoff/fustap.toml | models | every row of the specification and the project's own rows, on the extracted cascade and offset loop |
 | signoff/cascade.toml | analog | DRC, LVS and extraction of the cascade, and the amplifier's gain around it |
 | signoff/offset_loop.toml | analog | DRC, LVS and extraction of the offset loop, and its sense filter's pole |
-| signoff/schematic.toml | models | the headroom of every tail, read by instance name on the schematic |
+| signoff/schematic.toml | models | on the schematic at every crossing of the operating range: every tail's headroom and ratio (read by instance name), power, output swing and the bias loops' margins; start-up and wake-up at the locked corners |
 
 Other targets are `make gds` (the drawn blocks), `make pictures` (their plan views), `make sweep` (the sweep and its surface), `make devices` (device data, a few seconds of ngspice), `make prbs` (benches/prbs7.inc, generated by fustap.prbs), `make model` (the model bench at every corner and the datasheet's AC plots), `make prbs15` (the model's PRBS15 eyes at every corner, doc/prbs15_eyes.rst and doc/prbs15_eye.png, after `make eye`), `make results` (doc/results.rst, the datasheet's table, from the last `signoff run signoff/fustap.toml`) and `make crossed` (every block's short benches at the crossed corners of crossings/corners.toml, 44 minutes on 7 cores here, most of it the eye, and doc/crossed_corners.md from signoff's tables). While designing, `signoff sim signoff/fustap.toml BENCH --corner tt` runs one bench at one corner.
 
@@ -142,17 +149,22 @@ Other targets are `make gds` (the drawn blocks), `make pictures` (their plan vie
 |---|---|---|
 | ac | gain_db, bandwidth_ghz, lower_cutoff_mhz, peaking_db | AC from 100 Hz to 20 GHz, gain at 100 MHz, -3 dB points and peak against it |
 | input_cap | cin_ff | AC at 1 GHz with differential drive, Im(I)/(2 pi f V) at each input pin, the larger |
-| eye | height_mv, ddj_ui, bit_errors | 20 mVpp PRBS7 at 2.5 Gb/s at 10 ps steps, second pattern period measured by fustap.eye, filter voltage (fp to fn) printed at the start and end of that period |
+| eye | height_mv, ddj_ui, bit_errors | 20 mVpp PRBS7 at 2.5 Gb/s at 20 ps steps, second pattern period measured by fustap.eye, filter voltage (fp to fn) printed at the start and end of that period |
 | noise | input_noise_nv | .noise to the differential output, referred to the differential source, source resistors noiseless |
 | offset | offset_mv | one mismatch sample, DC output offset divided by the 100 MHz gain |
 | power | power_mw | transient with idle input, mean supply current including iref, times vdd |
 | loop | phase_margin_deg | equal and opposite injection in series with both sense inputs of the offset loop, margin by fustap.loop |
 | feedback | phase_margin_deg and, for each pair, its margin, 0 dB frequency and low-frequency loop gain | each feedback pair opened at its gates in turn by equal and opposite injection, margin by `fustap.loop --local`, negative for a pair that feeds back positively, 180 degrees for a loop whose gain stays below 1 |
-| tails | least_mv, each tail's VDS - VDSAT, stage1_ratio | operating point read by instance name, so in signoff/schematic.toml only |
+| tails | least_mv and each tail's VDS - VDSAT, ratio_min, ratio_max and each tail's current over its share of its reference's, the iref pin's voltage and the unit currents | operating point read by instance name, so in signoff/schematic.toml only |
+| swing | swing_mv, limited_mv | DC sweep of the input held at each level of 20 mVpp (and of 40 mVpp, to show that the output has limited) with the offset loop's sense held on the last stage's common mode, so the settled levels of long runs of equal bits |
+| psrr | supply_differential, supply_common, supply_input_uv | AC with the ripple on vdd and iref clean, largest from 10 kHz to 1 GHz, the differential part referred to the input by the signal gain at the same frequency |
+| startup | dc_mv, ramp_mv | vbn, vbf, the iref pin and an output after supply ramps from 0 V and after supply sweeps from below and above, against the operating point (signoff/schematic.toml) |
+| bias_loop | phase_margin_deg | both reference loops opened at their gates, Middlebrook's double injection, margin by `fustap.loop --local` (signoff/schematic.toml) |
+| wake | wake_ns, errors_after | 100 ns supply ramp with iref following it and 20 mVpp PRBS7, time from vdd at 90 % to the first run of 100 correct bits, by fustap.wake (signoff/schematic.toml) |
 | filter | pole_khz | the offset loop's sense filter alone, biased from the bias tree, its Gm drains on stage 1's loads (signoff/offset_loop.toml) |
 | model | the model's gain_db, bandwidth_ghz, lower_cutoff_mhz, input_noise_nv and offset_mv, the same five from the transistors, bandwidth_error_pct | command bench `python3 -m fustap.model_bench`: block runs (benches/model_ac.sp and benches/model_dc.sp) through the corner's header and netlist, the model's parameters fitted to them, and the whole amplifier's AC, .noise and DC offset with every loop closed |
 
-Every bench drives the input through 50 ohm per side (25 ps edges in the eye bench), loads each output with 40 fF, takes vdd from the corner and iref from a bench reference (a behavioural voltage proportional to T^0.4 over a kit rsil resistor, copied by a current-controlled source, 100 uA at tt). route_load scales the route estimates for the doubled-route case. Every bench puts a 1 TOhm shunt on every node, which the operating point of the extracted core needed to converge at the cold corners.
+Every bench drives the input through 50 ohm per side (25 ps edges in the eye bench), loads each output with 40 fF, takes vdd from the corner and iref from a bench reference (a behavioural voltage proportional to absolute temperature over a kit rsil resistor, copied by a current-controlled source, 206 uA at tt). iref_scale moves it off its law for the tolerance rows, and route_load scales the route estimates for the doubled-route case. Every bench puts a 1 TOhm shunt on every node, which the operating point of the extracted core needed to converge at the cold corners, and starts the operating point with gmin stepping, because Newton from the initial guess did not converge in any run of the whole amplifier.
 
 ## Planted faults
 
