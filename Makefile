@@ -101,6 +101,7 @@ devices:
 
 prbs:
 	$(PYTHON) -m fustap.prbs benches/prbs7.inc
+	$(PYTHON) -m fustap.prbs --bits 757 benches/prbs7_wake.inc
 
 clean:
 	rm -rf build
