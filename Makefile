@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := cascade offset_loop
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 
-.PHONY: all setup eye model prbs15 results crossed crossed_table gds pictures test pytest signoff sweep devices prbs clean
+.PHONY: all setup eye model prbs15 results crossed crossed_table gds pictures test pytest signoff sweep devices prbs logic flow clean
 
 all: eye
 
@@ -92,6 +92,14 @@ signoff: gds
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
 	echo; echo "pending (signoff/pending):"; cat signoff/pending; exit $$status
+
+# loss-of-signal logic, its testbenches on the RTL
+logic:
+	benches/logic/run.sh rtl
+
+# the logic through OpenROAD-flow-scripts in build/flow, its figures and the testbenches on the routed netlist
+flow:
+	flow/run.sh
 
 sweep:
 	$(PYTHON) -m fustap.sweep --plot doc/sweep_nh.png
