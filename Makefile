@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := cascade offset_loop
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 
-.PHONY: all setup eye model prbs15 results crossed crossed_table gds pictures test pytest signoff sweep devices prbs logic flow clean
+.PHONY: all setup eye model prbs15 results crossed crossed_table gds pictures test pytest signoff sweep devices prbs logic flow lane lane_corners los_sine clean
 
 all: eye
 
@@ -86,20 +86,18 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # SIGNOFF OPEN passes (every failure is on the pending list), FAIL and ERROR stop the build
-signoff: gds
+# the configurations run side by side, fustap on 8 cores and the small ones on 2, so the small ones
+# fill the cores that fustap's longest runs leave idle; each log is printed whole at the end
+signoff: gds build/los_logic.vvp
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
-	@status=0; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || status=1; \
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); jobs=2; test $$name = fustap && jobs=8; \
+	  $(SIGNOFF) run -j $$jobs $$config > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/signoff_$$(basename $$config .toml).log; done; \
 	echo; echo "pending (signoff/pending):"; cat signoff/pending; exit $$status
-
-# loss-of-signal logic, its testbenches on the RTL
-logic:
-	benches/logic/run.sh rtl
-
-# the logic through OpenROAD-flow-scripts in build/flow, its figures and the testbenches on the routed netlist
-flow:
-	flow/run.sh
 
 sweep:
 	$(PYTHON) -m fustap.sweep --plot doc/sweep_nh.png
@@ -110,6 +108,8 @@ devices:
 prbs:
 	$(PYTHON) -m fustap.prbs benches/prbs7.inc
 	$(PYTHON) -m fustap.prbs --bits 757 benches/prbs7_wake.inc
+	$(PYTHON) -m fustap.prbs --bits 1280 benches/prbs7_lane.inc
+	$(PYTHON) -m fustap.prbs --run 72 benches/prbs7_run.inc
 
 clean:
 	rm -rf build

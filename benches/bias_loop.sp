@@ -1,6 +1,7 @@
 Fustap bias loop: loop gain of both references by voltage and current injection
 .include circuits/fustap.sp
 .include benches/supply.inc
+.include benches/controls.inc
 .include benches/source.inc
 .param vcm_offset=0
 vin dp 0 dc 0
@@ -8,9 +9,9 @@ vin dp 0 dc 0
 * the blocks joined as in fustap_core, with both reference loops opened at the reference gates
 xcascade inp inn o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n o3p o3n o5p o5n o7p o7n vbn vbf vdd 0 cascade
 xoffset o7p o7n o1p o1n vbn vdd 0 offset_loop
-xbias iref vbn vbf vdd 0 vg gref vgf gfref bias_tree
-xcml o7p o7n outp outn vbn vdd 0 cml_output
-xwires inp inn o1p o1n o7p o7n outp outn o3p o3n o5p o5n o7p o7n o7p o7n 0 wires_route
+xbias iref vbn vbf vdd 0 vg gref vgf gfref 0 vdd bias_tree
+xcml o7p o7n outp outn vbn 0 vdd vdd 0 cml_output
+xwires inp inn o1p o1n o4p o4n o7p o7n outp outn o3p o3n o5p o5n o7p o7n o7p o7n 0 wires_route
 
 * driver, injection source, junction, sense source, reference gate
 vinjm vg jm dc 0 ac 0

@@ -1,18 +1,19 @@
 Fustap eye: 20 mVpp PRBS7 at 2.5 Gb/s
 .include circuits/fustap.sp
 .include benches/supply.inc
+.include benches/controls.inc
 .include benches/source.inc
 .include benches/prbs7.inc
 .param vcm_offset=0
 vlink prbs dp 0
-xdut inp inn outp outn iref vdd 0 fustap
+xdut inp inn outp outn iref pd_on squelch_on lvl1 lvl2 lvl3 cmp_d vdd dvdd 0 fustap
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.xcore.xoffset.fp) v(xdut.xcore.xoffset.fn)
-* 20 ps steps: on the extracted core the eye height moves 0.3 mV at tt and 0.06 mV at ss_hot from
-* 10 ps steps, and the jitter 0.0004 UI, in 0.55 of the time
-tran 20p 103.4n
+* at most 40 ps between points: against 20 ps the eye height moves by 1.5 mV at tt, 0.3 mV at
+* ss_cold_rlow and 2.6 mV at ss_hot on the extracted core, and the jitter by 0.002 UI, in 0.55 of the time
+tran 20p 103.4n 0 40p
 
 * offset-loop filter across the measured (second) pattern period
 let vfilt = v(xdut.xcore.xoffset.fp)-v(xdut.xcore.xoffset.fn)

@@ -1,6 +1,7 @@
 Fustap feedback: loop gain of each active-feedback pair by equal and opposite injection at its gates
 .include circuits/fustap.sp
 .include benches/supply.inc
+.include benches/controls.inc
 .include benches/source.inc
 .param vcm_offset=0
 vin dp 0 dc 0
@@ -11,7 +12,7 @@ vinj4p fg4p o5p dc 0 ac 0
 vinj4n fg4n o5n dc 0 ac 0
 vinj6p fg6p o7p dc 0 ac 0
 vinj6n fg6n o7n dc 0 ac 0
-xdut inp inn outp outn o3p o3n fg2p fg2n o5p o5n fg4p fg4n o7p o7n fg6p fg6n o7p o7n iref vdd 0 fustap_core
+xdut inp inn outp outn o3p o3n fg2p fg2n o5p o5n fg4p fg4n o7p o7n fg6p fg6n o7p o7n dprep dpren dprep dpren dloss dloss iref pd_on squelch_on lvl1 lvl2 lvl3 cmp_d vdd dvdd 0 fustap_core
 
 .control
 set num_threads=1

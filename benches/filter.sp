@@ -6,7 +6,7 @@ vsp senp 0 dc {vdd-0.25} ac 0.5
 vsn senn 0 dc {vdd-0.25} ac -0.5
 xrp vdd fbp 0 rsil w=0.5u l=25.20u
 xrn vdd fbn 0 rsil w=0.5u l=25.20u
-xbias iref vbn vbf vdd 0 vg vg vgf vgf bias_tree
+xbias iref vbn vbf vdd 0 vg vg vgf vgf 0 vdd bias_tree
 xdut senp senn fbp fbn vbn vdd 0 offset_loop
 
 .control

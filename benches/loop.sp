@@ -1,12 +1,13 @@
 Fustap loop: offset-loop gain by equal and opposite injection at both sense inputs
 .include circuits/fustap.sp
 .include benches/supply.inc
+.include benches/controls.inc
 .include benches/source.inc
 .param vcm_offset=0
 vin dp 0 dc 0
 vinjp senp o7p dc 0 ac 0.5
 vinjn senn o7n dc 0 ac -0.5
-xdut inp inn outp outn o3p o3n o3p o3n o5p o5n o5p o5n o7p o7n o7p o7n senp senn iref vdd 0 fustap_core
+xdut inp inn outp outn o3p o3n o3p o3n o5p o5n o5p o5n o7p o7n o7p o7n senp senn dprep dpren dprep dpren dloss dloss iref pd_on squelch_on lvl1 lvl2 lvl3 cmp_d vdd dvdd 0 fustap_core
 
 .control
 set num_threads=1

@@ -8,9 +8,9 @@ vin dp 0 dc 0 ac 1
 * the blocks joined as in fustap_core, with every stage node at the top level
 xcascade inp inn o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n fg2p fg2n fg4p fg4n fg6p fg6n vbn vbf vdd 0 cascade
 xoffset senp senn o1p o1n vbn vdd 0 offset_loop
-xbias iref vbn vbf vdd 0 vg vg vgf vgf bias_tree
-xcml o7p o7n outp outn vbn vdd 0 cml_output
-xwires inp inn o1p o1n o7p o7n outp outn fg2p fg2n fg4p fg4n fg6p fg6n senp senn 0 wires_route
+xbias iref vbn vbf vdd 0 vg vg vgf vgf 0 vdd bias_tree
+xcml o7p o7n outp outn vbn 0 vdd vdd 0 cml_output
+xwires inp inn o1p o1n o4p o4n o7p o7n outp outn fg2p fg2n fg4p fg4n fg6p fg6n senp senn 0 wires_route
 
 * loop breaks at the feedback gates and the sense inputs
 * the inductor keeps every loop closed at DC, so the operating point is the amplifier's own

@@ -1,5 +1,6 @@
 Fustap psrr: supply ripple to the output, differential and common mode
 .include circuits/fustap.sp
+.include benches/controls.inc
 .include benches/source.inc
 .param vcm_offset=0 iref_scale=1
 vin dp 0 dc 0 ac 0
@@ -10,7 +11,7 @@ bref ref 0 v = {0.103*iref_scale}*(temper+273.15)/300.15
 vrefsense ref refr 0
 xrref refr 0 0 rsil w=4u l=285.7u
 fref vdd iref vrefsense 1
-xdut inp inn outp outn iref vdd 0 fustap
+xdut inp inn outp outn iref pd_on squelch_on lvl1 lvl2 lvl3 cmp_d vdd dvdd 0 fustap
 
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 Fustap startup: power-up ramps and the operating point from both sides
 .include circuits/fustap.sp
+.include benches/controls.inc
 .param vcm_offset=0 ramp=100n route_load=1
 .option rshunt=1e12
 
@@ -14,7 +15,7 @@ rsp cm inp 50
 rsn cm inn 50
 clp outp 0 40f
 cln outn 0 40f
-xdut inp inn outp outn iref vdd 0 fustap
+xdut inp inn outp outn iref pd_on squelch_on lvl1 lvl2 lvl3 cmp_d vdd dvdd 0 fustap
 
 * ramp, then 2 us for the bias and the offset loop to settle
 .tran 1n {ramp+2u} uic

@@ -1,13 +1,14 @@
 Fustap swing: settled differential output for long runs of equal bits
 .include circuits/fustap.sp
 .include benches/supply.inc
+.include benches/controls.inc
 .include benches/source.inc
 .param vcm_offset=0
 vin dp 0 dc 0
 
 * a long run holds the offset loop where the balanced pattern left it, so both sense inputs
 * sit on the last stage's common mode and the loop's own gain drops out
-xdut inp inn outp outn o3p o3n o3p o3n o5p o5n o5p o5n o7p o7n o7p o7n sen sen iref vdd 0 fustap_core
+xdut inp inn outp outn o3p o3n o3p o3n o5p o5n o5p o5n o7p o7n o7p o7n sen sen dprep dpren dprep dpren dloss dloss iref pd_on squelch_on lvl1 lvl2 lvl3 cmp_d vdd dvdd 0 fustap_core
 bsen sen 0 v = (v(o7p)+v(o7n))/2
 
 .control

@@ -1,10 +1,11 @@
 Fustap tails: headroom and finger ratio of every tail at the operating point
 .include circuits/fustap.sp
 .include benches/supply.inc
+.include benches/controls.inc
 .include benches/source.inc
 .param vcm_offset=0
 vin dp 0 dc 0
-xdut inp inn outp outn iref vdd 0 fustap
+xdut inp inn outp outn iref pd_on squelch_on lvl1 lvl2 lvl3 cmp_d vdd dvdd 0 fustap
 
 * a starting guess for the reference loop; without it the operating point fails at ff, 0 C
 * and 1.32 V with the input common mode high, and ngspice's fallback transient stalls

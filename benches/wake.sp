@@ -1,5 +1,6 @@
 Fustap wake: time from the supply at 90 % to the first error-free run of 100 bits
 .include circuits/fustap.sp
+.include benches/controls.inc
 .include benches/prbs7_wake.inc
 .param vcm_offset=0 route_load=1
 .option rshunt=1e12
@@ -19,7 +20,7 @@ rsp tp inp 50 noisy=0
 rsn tn inn 50 noisy=0
 clp outp 0 40f
 cln outn 0 40f
-xdut inp inn outp outn iref vdd 0 fustap
+xdut inp inn outp outn iref pd_on squelch_on lvl1 lvl2 lvl3 cmp_d vdd dvdd 0 fustap
 
 .control
 set num_threads=1

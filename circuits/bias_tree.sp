@@ -1,11 +1,14 @@
 * fustap bias tree
-.subckt bias_tree iref vbn vbf vdd vss vg vgref vgf vgfref
+.subckt bias_tree iref vbn vbf vdd vss vg vgref vgf vgfref pd pdb
 
 * the replica pair devices' gate, 0.787 of vdd (a stage's output common mode at 1.2 V)
 * the divider moves 0.21 mV per mV of vdd less than the stage outputs do, so the tails run
 * 2 to 3 % under their ratio at 1.08 V, where headroom is short, and as much over at 1.32 V;
 * 0.787 rather than 0.79 keeps stage 1's tail at 0.90 of its ratio at 1.08 V, 0 C, rppd low, input 50 mV low
-xrga vdd g vss rhigh w=0.5u l=15.3u
+* a pmos switch opens it in power-down; its 0.2 kOhm comes off the top resistor's length
+* (a switch at the bottom left mismatch samples at the cold corners without an operating point)
+xsga ga pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xrga ga g vss rhigh w=0.5u l=15.2u
 xrgb g vss vss rhigh w=0.5u l=56.7u
 
 * main reference, eight tail units, so their mismatch, common to every tail, stays near 1 %
@@ -65,10 +68,18 @@ xcc vgf vss cap_cmim w=30u l=30u
 
 * amplifier bias from a resistor, so it starts with the supply whatever the references do
 xmpb pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-xrpb pb vss vss rhigh w=0.5u l=44u
+xrpb pb pbr vss rhigh w=0.5u l=44u
+xspb pbr pdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * vbf filter, as on vbn
 xrff vgf vbf vss rppd w=0.5u l=6u
 xcff vbf vss cap_cmim w=20u l=20u
+
+* power-down, the host gates iref with pd and the pin is pulled to vss through rppd
+xpdg vg pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xpdn vbn pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xpdgf vgf pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xpdf vbf pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xpdb pb pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 .ends bias_tree

@@ -122,3 +122,29 @@ Metal3 spacing in the cascade after the feedback pairs grew
 -----------------------------------------------------------
 
 With the feedback pair around stages 2 and 3 at 27 fingers, the layout script moved stage 3's source drop to the right of the pair's keep-out, 0.27 um from the o3p drop, and KLayout DRC of the cascade reported Metal3 spacing (M3.b) there. The keep-out now ends 0.9 um short of the output drop, and DRC and LVS pass (``signoff run signoff/cascade.toml``).
+
+Detector levels in a DC sweep with the hysteresis closed
+--------------------------------------------------------
+
+The first level bench swept the DC-equivalent input up and down with the comparator's hysteresis closed. At each trip the comparator snaps through its own feedback, Newton fails and ngspice falls back to gmin stepping, which took 160 to 200 CPU seconds a run, and at ss_cold and ss_cold_rlow the fallback failed altogether ("timestep too small, trouble with node iref"). The hysteresis select is now a port pair of fustap_core (dloss, dhys) that the bench holds: one continuous sweep runs every setting with the hysteresis held on (deassert) and off (assert), with the input returning to zero before each change. Every corner converges in 48 to 66 CPU seconds.
+
+Lane bench with unknown logic outputs at the operating point
+------------------------------------------------------------
+
+The first whole-lane run with the detector on transistors showed los high through the first burst and low in the gap. d_cosim's outputs are unknown until the logic's first clock edge, and the bridge drove them to half of dvdd for the operating point, so pd_on was half on: the sense switches of both offset loops were partly open and their filters took a charge unlike operation, which they held for microseconds. Unknown outputs now read 0, so the operating point is the powered lane.
+
+Lowest detector level over mismatch
+-----------------------------------
+
+The assert level of the 3 mVpp setting misses its 3 dB window in mismatch samples at ss_cold_rlow, and in some samples the comparator reads signal with no input at the assert threshold (los_levels bench, 20 samples, schematic). At the lowest threshold the rectifier's common source sits in its square-law range, where it moves by only about 7 mV between no input and the assert level, while the offsets between rectifier and replica (the followers, their tails, the threshold mirrors) and the comparator's own offset reach a few millivolts. Three recorded attempts:
+
+#. First cut, rectifier, replica and comparator inputs 8 um by 1 um: the 3 mVpp assert level from 0.53 mVpp to 3.5 mVpp, and 2 of 20 samples read signal with no input.
+#. The same devices at 16 um by 2 um (four times the area): 1.4 mVpp to 3.4 mVpp with the trips of both input signs averaged, still 2 of 20 samples with no clean dark reading.
+#. At 32 um by 4 um: 0.77 mVpp to 3.1 mVpp, 1 of 20 samples without a clean dark reading, so the pair areas no longer set the spread.
+
+The design keeps the first cut's sizes, because the larger rectifier devices load the amplifier's output and slow its response to data (below). A gain ahead of the rectifier that rises at the low settings, so that the lowest threshold sits in the rectifier's linear, peak-following range, is the fix not yet built, and the rows stand in the pending list with these figures. The same samples fail power_down_dark_mismatch (3 of 20 read a dark input as signal after pd falls).
+
+Detector response to data
+-------------------------
+
+The levels come from a DC-equivalent sweep, which assumes that the rectifier reads data of amplitude V as it reads a DC difference V. The detector's two-stage amplifier ahead of the rectifier (rppd loads of 10 kOhm and 14 kOhm) has its gain down from 7.3 at 10 MHz to 3.7 at 300 MHz and 1.4 at 1 GHz at tt (an AC run of the whole amplifier from o4 to the rectifier's inputs), so a 20 mVpp PRBS7 reaches the rectifier well below its DC-equivalent size. In los_run at tt the 3 and 5 mVpp settings deassert on it within 10 ns and 16 ns, and the 7 and 10 mVpp settings (DC-equivalent deassert 10.8 mVpp and 14.6 mVpp) only during the pattern's run of 72 equal bits. A stepped 100 MHz sine at the 5 mVpp setting deasserts at 15.0 mVpp and asserts at 7.5 mVpp, against 8.1 mVpp and 5.1 mVpp from the DC sweep (los_sine bench, run once at tt). A trial that quartered the second stage's load and doubled the first stage's current (and a cap on the rectifier's common source) moved the settings' data response by little, because the first stage, held to 4 um devices by the tap's 5 fF, then set a pole near 500 MHz. los_data_levels stands in the pending list.

@@ -243,6 +243,38 @@ def residual_offset(parameters):
     return float(np.real(output)) / abs(transfer(parameters, GAIN_FREQUENCY))
 
 
+# loss-of-signal detector
+
+TAP_STAGE = 3   # the detector senses stage 4's output
+
+
+def tap_gain(parameters, s, tap=TAP_STAGE):
+    """Gain from the source to the output of stage `tap` (0-based), pairs closed, offset loop open."""
+    gain = input_network(parameters, s)
+    for first, last in sections(parameters):
+        if last < tap:
+            gain = gain * section_gain(parameters, first, last, s)
+        elif first == tap:
+            gain = gain * stage_gain(parameters.stages[tap], s)
+            if last == first:
+                return gain
+            return gain / (1 + pair_loop_gain(parameters, parameters.pair_at(first), s))
+        else:
+            return gain * section_gain(parameters, first, last, s)
+    raise ValueError(f"no stage {tap + 1}")
+
+
+def assert_level_mvpp(parameters, trip_at_tap, tap=TAP_STAGE):
+    """Input level (mVpp differential) of a detector that trips at a DC difference trip_at_tap (V) at the tap.
+
+    The detector reads a DC difference V as NRZ data of amplitude V, so the level is twice the
+    DC input that puts trip_at_tap on the tap.
+    """
+    if not trip_at_tap > 0:
+        raise ValueError(f"trip voltage of {trip_at_tap:.4g} V at the tap is not positive")
+    return 2e3 * trip_at_tap / abs(complex(tap_gain(parameters, 0.0, tap)))
+
+
 # large signal
 
 def dc_state(parameters):

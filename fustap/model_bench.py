@@ -23,21 +23,23 @@ NOISE_FREQUENCY = 1e9
 FILTER_FIT = (2e3, 100e3)     # sense filter pole, around its 20 kHz
 LOW_FREQUENCY = 100.0
 RUN_MINUTES = 10
+LEVELS = (3, 5, 7, 10)        # detector settings, mVpp at the input
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 # running the decks
 
-def compose(deck, header, netlist):
-    """The deck with the corner's header and the cells' netlist included after its title line."""
+def compose(deck, header, netlist, parameters=None):
+    """The deck with the corner's header, the cells' netlist and any parameters after its title line."""
     lines = Path(deck).read_text().splitlines()
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+    given = [f".param {name}={value!r}" for name, value in (parameters or {}).items()]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + given + lines[1:]) + "\n"
 
 
-def run_deck(name, folder, header, netlist):
+def run_deck(name, folder, header, netlist, parameters=None):
     deck = folder / f"{name}.sp"
-    deck.write_text(compose(ROOT / "benches" / f"{name}.sp", header, netlist))
+    deck.write_text(compose(ROOT / "benches" / f"{name}.sp", header, netlist, parameters))
     try:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
                                 timeout=RUN_MINUTES * 60)
@@ -247,6 +249,21 @@ def transistor_figures(folder, ac):
     }
 
 
+def detector_figures(parameters, detector, levels):
+    """The model's assert levels from the detector's trip at the tap, against the transistors' levels."""
+    figures, errors = {}, []
+    for level in LEVELS:
+        predicted = model.assert_level_mvpp(parameters, need(detector, f"trip_{level}"))
+        measured = need(levels, f"assert_{level}")
+        if not measured > 0:
+            raise RuntimeError(f"the transistor level bench found no assert level for {level} mVpp")
+        figures[f"assert_{level}_mvpp"] = (predicted, 4)
+        figures[f"transistor_assert_{level}_mvpp"] = (measured, 4)
+        errors.append(abs(predicted / measured - 1) * 100)
+    figures["assert_error_pct"] = (max(errors), 3)
+    return figures
+
+
 def bench_figures(parameters, transistor):
     """The bench's figures by name, in print order; None where a band edge is not crossed."""
     lower, upper = model.band_edges(parameters)
@@ -297,11 +314,20 @@ def main():
         parameters = extract(folder, ac, dc)
         model.write_parameters(folder / "model_parameters.json", parameters)
         transistor = transistor_figures(folder, ac)
+        figures = bench_figures(parameters, transistor)
     except (RuntimeError, ValueError, OSError) as error:
         print(f"fustap.model_bench: {error}", file=sys.stderr)
         return 1
 
-    print_figures(bench_figures(parameters, transistor))
+    # a detector that finds no trip leaves its figures out, so only the rows that read them fail
+    try:
+        detector = run_deck("model_detector", folder, header, netlist, {"tap_cm": need(dc, "tap_cm")})
+        levels = run_deck("los_levels", folder, header, netlist)
+        figures.update(detector_figures(parameters, detector, levels))
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"fustap.model_bench: no detector figures: {error}", file=sys.stderr)
+
+    print_figures(figures)
     return 0
 
 

@@ -10,11 +10,11 @@ RUN_BITS = 100
 SUPPLY_FRACTION = 0.9
 
 
-def columns(names, data, path):
-    """Time, vdd and vout columns of a wrdata record, found by name."""
+def columns(names, data, path, reference="vdd"):
+    """Time, reference (vdd or pd) and vout columns of a wrdata record, found by name."""
     lower = [name.lower() for name in names]
     found = [data[:, 0]]
-    for name in ("vdd", "vout"):
+    for name in (reference, "vout"):
         if lower.count(name) != 1:
             raise ValueError(f"{path} has {lower.count(name)} columns named '{name}', needs one")
         found.append(data[:, lower.index(name)])
@@ -33,6 +33,20 @@ def supply_up_time(time, vdd):
 
     before, after = vdd[index - 1], vdd[index]
     return time[index - 1] + (time[index] - time[index - 1]) * (level - before) / (after - before)
+
+
+def release_time(time, pd):
+    """Last time pd falls through half of its peak, linearly interpolated."""
+    peak = np.max(pd)
+    if not peak > 0:
+        raise ValueError(f"pd peaks at {peak:.4g} V and never rises")
+    level = peak / 2
+    high = pd >= level
+    falls = np.nonzero(high[:-1] & ~high[1:])[0]
+    if not len(falls):
+        raise ValueError("pd never falls")
+    index = falls[-1]
+    return time[index] + (time[index + 1] - time[index]) * (pd[index] - level) / (pd[index] - pd[index + 1])
 
 
 def settled_latency(time, vout):
@@ -81,12 +95,20 @@ def first_clean_run(correct):
 
 
 def measure(time, vdd, vout):
-    """Wake-up figures; wake_ns is not clamped and goes negative if the run starts before t90."""
-    t90 = supply_up_time(time, vdd)
+    """Wake-up figures from vdd at 90 %; wake_ns is not clamped and goes negative if the run starts before t90."""
+    return measure_from(time, supply_up_time(time, vdd), vout, "vdd reaches 90 %")
+
+
+def measure_release(time, pd, vout):
+    """Wake-up figures from pd falling."""
+    return measure_from(time, release_time(time, pd), vout, "pd falls")
+
+
+def measure_from(time, t90, vout, event):
     if time[-1] <= t90 + RUN_BITS * UI:
         raise ValueError(
             f"record ends at {time[-1] * 1e9:.3f} ns, not past {RUN_BITS} bits after "
-            f"vdd reaches 90 % at {t90 * 1e9:.3f} ns"
+            f"{event} at {t90 * 1e9:.3f} ns"
         )
 
     latency = settled_latency(time, vout)
@@ -104,18 +126,22 @@ def measure(time, vdd, vout):
     }
 
 
-def measure_file(path):
+def measure_file(path, reference="vdd"):
     names, data = read_wrdata(path, "time")
-    return measure(*columns(names, data, path))
+    measure_by = {"vdd": measure, "pd": measure_release}[reference]
+    return measure_by(*columns(names, data, path, reference))
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    reference = "vdd"
+    if argv[:1] == ["--pd"]:
+        reference, argv = "pd", argv[1:]
     if len(argv) != 1:
-        print("usage: python3 -m fustap.wake FILE", file=sys.stderr)
+        print("usage: python3 -m fustap.wake [--pd] FILE", file=sys.stderr)
         return 2
     try:
-        result = measure_file(argv[0])
+        result = measure_file(argv[0], reference)
     except ValueError as error:
         print(f"fustap.wake: {error}", file=sys.stderr)
         return 1

@@ -226,3 +226,34 @@ def test_command_prints_the_figures(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["gain_db"]) == pytest.approx(model.gain_db(model.read_parameters(path)), abs=1e-3)
     assert set(figures) >= {"gain_db", "bandwidth_ghz", "lower_cutoff_mhz", "input_noise_nv", "offset_mv"}
+
+
+# loss-of-signal detector
+
+def detector_chain(feedback_gm=G / 10):
+    # stages of 2, 3, 5 (tap, first of a pair), 7; the pair halves the tap by 1 + T0 = 1 + gm_f * 7 / g / g
+    return chain(stage(2.0), stage(3.0), stage(5.0), stage(7.0), pairs=[FeedbackPair(stage=2, gm=feedback_gm)])
+
+
+def test_tap_gain_inside_a_feedback_pair():
+    parameters = detector_chain()
+    assert abs(model.tap_gain(parameters, 0.0, tap=2)) == pytest.approx(2 * 3 * 5 / (1 + 0.7))
+    assert abs(model.tap_gain(parameters, 0.0, tap=3)) == pytest.approx(2 * 3 * 5 * 7 / (1 + 0.7))
+    assert abs(model.tap_gain(parameters, 0.0, tap=1)) == pytest.approx(6.0)
+
+
+def test_tap_gain_without_the_pair_and_past_the_end():
+    parameters = detector_chain(feedback_gm=0.0)
+    assert abs(model.tap_gain(parameters, 0.0, tap=2)) == pytest.approx(30.0)
+    with pytest.raises(ValueError, match="no stage 5"):
+        model.tap_gain(parameters, 0.0, tap=4)
+
+
+def test_assert_level_is_twice_the_input_for_the_trip():
+    # 60 mV at a tap 30 times the input is 2 mV of DC input, 4 mVpp of data
+    parameters = detector_chain(feedback_gm=0.0)
+    assert model.assert_level_mvpp(parameters, 0.06, tap=2) == pytest.approx(4.0)
+    assert model.assert_level_mvpp(parameters, 0.12, tap=2) == pytest.approx(8.0)
+    for bad in (0.0, -0.06, math.nan):
+        with pytest.raises(ValueError, match="not positive"):
+            model.assert_level_mvpp(parameters, bad, tap=2)

@@ -180,3 +180,49 @@ def test_a_record_on_another_grid_is_refused(tmp_path):
         model_bench.read_on_grid(tmp_path / "z1.txt", FREQUENCY[::-1])
     with pytest.raises(RuntimeError):
         model_bench.read_on_grid(tmp_path / "z1.txt", FREQUENCY[1:])
+
+
+def test_compose_with_parameters(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("Title line\n.include benches/supply.inc\n.end\n")
+    text = model_bench.compose(deck, "/a/h.spice", "/a/c.spice", {"tap_cm": 0.95}).splitlines()
+    assert text[3] == ".param tap_cm=0.95"
+    assert text[4] == ".include benches/supply.inc"
+
+
+def tap_of_120():
+    # stages of 2, 5, 3 and 4 with no pair: stage 4's output, the tap, is 120 times the input
+    stage = lambda gain: Stage(gm=gain * 1e-3, g=1e-3, c=1e-15)
+    return Parameters(stages=(stage(2.0), stage(5.0), stage(3.0), stage(4.0)), output=stage(1.0))
+
+
+def levels_and_trips(measured):
+    detector = {f"trip_{level}": level * 1e-3 / 2 * 120 for level in model_bench.LEVELS}
+    levels = {f"assert_{level}": value for level, value in zip(model_bench.LEVELS, measured)}
+    return detector, levels
+
+
+def test_detector_figures_known_answer():
+    detector, levels = levels_and_trips([3.0, 5.0, 7.0, 10.0])
+    figures = model_bench.detector_figures(tap_of_120(), detector, levels)
+    assert figures["assert_3_mvpp"][0] == pytest.approx(3.0)
+    assert figures["assert_10_mvpp"][0] == pytest.approx(10.0)
+    assert figures["assert_error_pct"][0] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("measured, worst", [([3.3, 5.0, 7.0, 10.0], 100 * (3 / 3.3 - 1)),
+                                             ([3.0, 5.0, 7.0, 8.0], 25.0)])
+def test_detector_figures_take_the_worst_level(measured, worst):
+    detector, levels = levels_and_trips(measured)
+    figures = model_bench.detector_figures(tap_of_120(), detector, levels)
+    assert figures["assert_error_pct"][0] == pytest.approx(abs(worst))
+
+
+def test_detector_figures_missing_or_zero_fail():
+    detector, levels = levels_and_trips([3.0, 5.0, 7.0, 10.0])
+    del detector["trip_7"]
+    with pytest.raises(RuntimeError, match="trip_7"):
+        model_bench.detector_figures(tap_of_120(), detector, levels)
+    detector, levels = levels_and_trips([3.0, 0.0, 7.0, 10.0])
+    with pytest.raises(RuntimeError, match="no assert level"):
+        model_bench.detector_figures(tap_of_120(), detector, levels)

@@ -362,3 +362,36 @@ def test_command_with_garbled_noise_fails(tmp_path):
     (tmp_path / "doc").mkdir()
     build = build_folder(tmp_path / "build", noise_case="noise_text.log")
     assert_command_refused(build, tmp_path / "doc", "input_noise_nv")
+
+
+def longest_runs(bits):
+    runs, start = [], 0
+    for index in range(1, len(bits) + 1):
+        if index == len(bits) or bits[index] != bits[start]:
+            runs.append((index - start, bits[start], start))
+            start = index
+    return sorted(runs, reverse=True)
+
+
+def test_run_pattern_holds_exactly_72_identical_digits():
+    bits = prbs.with_run()
+    runs = longest_runs(bits)
+    assert runs[0][:2] == (72, 1)
+    assert runs[1][0] <= 7
+    start = runs[0][2]
+    assert bits[start - 1] == 0 and bits[start + 72] == 0
+    assert start >= prbs.RUN_AFTER
+    assert len(bits) == start + 72 + prbs.RUN_TAIL
+
+
+def test_run_pattern_command(tmp_path):
+    path = tmp_path / "run.inc"
+    assert prbs.main(["--run", "72", str(path)]) == 0
+    points = prbs.read_include(path)
+    high = [time for time, volts in points if volts > 0]
+    assert "run of 72 ones" in path.read_text()
+    levels = np.array([volts for _, volts in points])
+    assert set(np.round(levels[2:] * 1e3, 6)) <= {-10.0, 10.0}
+    assert high
+    assert prbs.main(["--run", "x", str(path)]) == 2
+    assert prbs.main(["--run", "0", str(path)]) == 2

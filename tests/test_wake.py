@@ -1,9 +1,11 @@
 import re
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 
-from commands import run_module
+from commands import ROOT, run_module
 from fustap import wake
 from fustap.prbs import EDGE, T_START, UI, prbs7
 from test_eye import nrz
@@ -204,3 +206,53 @@ def test_garbled_line_fails(tmp_path, capsys):
     lines[200] = " 7.96000000e-09  1.2e-01 garbled"
     path.write_text("\n".join(lines) + "\n")
     assert_rejected(path, capsys)
+
+
+# release from power-down: pd high, falling at PD_FALL, the output awake from WAKE_BIT
+PD_FALL = 75e-9
+
+
+def pd_record(fall=PD_FALL, rise=20e-9, high=1.2, edge=100e-12):
+    time, _, vout = record()
+    pd = np.interp(time, [0.0, rise, rise + edge, fall, fall + edge, time[-1]],
+                   [0.0, 0.0, high, high, 0.0, 0.0])
+    return time, pd, vout
+
+
+def expected_pd_ns(fall=PD_FALL, edge=100e-12):
+    return (T_START + WAKE_BIT * UI + LATENCY + EDGE / 2 - fall - edge / 2) * 1e9
+
+
+@pytest.mark.parametrize("fall", [PD_FALL, 50e-9])
+def test_known_release(fall):
+    result = wake.measure_release(*pd_record(fall=fall))
+    assert result["t90"] == pytest.approx(fall + 50e-12, abs=1e-14)
+    assert result["wake_ns"] == pytest.approx(expected_pd_ns(fall), abs=UI / 32 * 1e9)
+    assert result["errors_after"] == 0
+
+
+def test_release_is_the_last_fall():
+    time, pd, vout = pd_record()
+    early = (time > 5e-9) & (time < 10e-9)
+    pd[early] = 1.2
+    result = wake.measure_release(time, pd, vout)
+    assert result["wake_ns"] == pytest.approx(expected_pd_ns(), abs=UI / 32 * 1e9)
+
+
+def test_release_at_the_rise_is_refused():
+    time, pd, vout = pd_record()
+    with pytest.raises(ValueError, match="never falls"):
+        wake.release_time(time, np.where(time > 20e-9, 1.2, 0.0))
+    with pytest.raises(ValueError, match="never rises"):
+        wake.measure_release(time, np.zeros_like(pd), vout)
+
+
+def test_release_command(tmp_path):
+    time, pd, vout = pd_record()
+    path = tmp_path / "pd_wake.txt"
+    write_record(path, [("time", time), ("pd", pd), ("vout", vout)])
+    result = subprocess.run([sys.executable, "-m", "fustap.wake", "--pd", str(path)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout.splitlines()[0].split(" = ")[1]) == pytest.approx(expected_pd_ns(), abs=0.02)
+    assert run_module("fustap.wake", path).returncode == 1
