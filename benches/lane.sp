@@ -8,7 +8,7 @@ Fustap lane: amplifier, loss-of-signal detector and logic on two bursts of PRBS7
 * bursts of 20 mVpp PRBS7 on bit boundaries (1 ns + k x 400 ps): the first starts inside the reset
 * hold and lasts 180 ns, so that bits are checked after los falls; the 204 ns gap holds the detector's
 * fall (about 40 ns at tt), the synchroniser and eight low samples with margin, and the second starts
-* once los is back high
+* once los is back high and lasts to the end, 170 ns, for the detector, the filter and the bits after it
 .param t_on1=46.2n t_off1=226.2n t_on2=430.2n
 vgate gate 0 pwl(0 0 {t_on1} 0 {t_on1+25p} 1 {t_off1} 1 {t_off1+25p} 0 {t_on2} 0 {t_on2+25p} 1)
 bburst dp 0 v = v(prbs)*v(gate)
@@ -43,12 +43,12 @@ set num_threads=1
 save v(outp) v(outn) v(los) v(squelch_on) v(gate) v(dvdd) v(lvl1) v(lvl2) v(lvl3)
 * up to 40 ps between points: against 20 ps at tt the events move by 0.02 ns, the squelched
 * swing by 0.07 mV and the latency by 2 ps, in 0.65 of the time
-tran 20p 510n 0 40p
+tran 20p 600n 0 40p
 
 * threshold level back from the logic, 1 for level 1 (thermometer 001, lvl1 the least significant)
-meas tran lvl1_end find v(lvl1) at=500n
-meas tran lvl2_end find v(lvl2) at=500n
-meas tran lvl3_end find v(lvl3) at=500n
+meas tran lvl1_end find v(lvl1) at=590n
+meas tran lvl2_end find v(lvl2) at=590n
+meas tran lvl3_end find v(lvl3) at=590n
 let level_code = (lvl1_end+2*lvl2_end+4*lvl3_end)/v(dvdd)[0]
 print level_code
 

@@ -3,7 +3,7 @@ Fustap datasheet
 
 Fustap is an inductorless limiting amplifier for the optical receiver lanes of a many-core processor, built at transistor level on IHP SG13G2 (sg13_lv MOS, rsil and rppd resistors, cap_cmim capacitors). It takes the differential output of a transimpedance stage, tens of millivolts at 2.5 Gb/s, and drives a CML swing of about 600 mV differential into the next stage's input of 40 fF per side. It has at least 30 dB of differential gain over at least 1.8 GHz at every corner with its core drawn and extracted, without a spiral coil, so a lane leaves its neighbours free of magnetic coupling.
 
-Fustap is analog only. It contains no logic, so it has no logic testbench, no OpenROAD flow and no logic fault.
+A loss-of-signal detector on the output of stage 4 tells the host when the lane has no signal. Its logic filters the detector, mutes the output while the lane is dark (squelch) and powers the lane down on request.
 
 Architecture
 ------------
@@ -41,7 +41,16 @@ Every tail is a multiple of one 16 um by 0.5 um finger. The reference current fo
      - main reference of seven fingers under a replica input device, one finger under rppd that sets the gates below the pin, the feedback reference of four fingers held at a replica tail node by a small amplifier, the squared rsil to rppd law, rppd and cap_cmim filters on vbn and vbf
    * - CML output
      - cml_output
-     - 28 um pair, 391 ohm rsil loads, a tail of 25 fingers
+     - 28 um pair, 391 ohm rsil loads, a tail of 25 fingers, cross-coupled 2.9 um cap_cmim neutralisation, squelch devices
+   * - Loss-of-signal detector
+     - los_detector
+     - two rppd-loaded gain stages on o4 with an offset loop of their own, a full-wave rectifier (source-coupled pair) against a replica fed with the threshold, a threshold bank of 1 um fingers with level and hysteresis switches, a comparator with CMOS output
+   * - Level shifters
+     - los_interface
+     - five cross-coupled shifters from dvdd to vdd (pd, squelch, three level lines) and one from vdd to dvdd (the comparator)
+   * - Sense switches
+     - sense_hold
+     - two pmos switches between o7 and the offset loop's sense filter, open in power-down
 
 Ports
 -----
@@ -68,6 +77,29 @@ Ports
    * - vss
      - ground
      - ground and substrate
+   * - los
+     - output (dvdd)
+     - high while the input amplitude is below the assert level
+   * - los_level[1:0]
+     - input (dvdd)
+     - assert level 3, 5, 7 or 10 mVpp differential at the input
+   * - squelch
+     - input (dvdd)
+     - while high and los is high, the output is held at one static differential level
+   * - pd
+     - input (dvdd)
+     - powers the amplifier and the detector down; the host must gate iref with it
+   * - refclk
+     - input (dvdd)
+     - 100 MHz clock of the logic, gated inside in power-down
+   * - rst_n
+     - input (dvdd)
+     - reset of the logic, asserted asynchronously, released on refclk
+   * - dvdd
+     - supply
+     - 1.08 V to 1.32 V, independent of vdd within that range
+
+The analog top level (circuits/fustap.sp) carries the logic's side of the interface as pd_on, squelch_on, lvl1 to lvl3 (the level as a thermometer code) and cmp_d, all at dvdd levels. rtl/los_logic.sv joins them to the pins above.
 
 Reference current
 -----------------
@@ -124,6 +156,74 @@ Supply ripple reaches the output at up to 0.97 V/V in common mode. Mismatch unba
 .. figure:: eye_tt.png
 
    PRBS7 eye at tt, 20 mVpp at 2.5 Gb/s, transistors with the cascade and offset loop extracted (``make eye``).
+
+Loss-of-signal detector, squelch and power-down
+-----------------------------------------------
+
+The detector senses stage 4's output (o4) through 3.5 fF per side of device capacitance and a 1 fF route estimate. Two gain stages with rppd loads (a gain of 7.3 at tt) bring the signal to the rectifier, and a loop of their own (2 MOhm of rhigh per side, 6.5 pF across, a gain stage and an injector pair on the first stage's loads) nulls their offset and the offset left at o4. The rectifier is a source-coupled pair whose common source follows the larger input. A replica pair carries the threshold, a current from a bank of identical 1 um fingers across four resistors from the amplifier's common mode, so the replica sees the main pair's common mode. The level select switches 12, 20, 28 or 40 quanta of the bank (3, 5, 7 and 10 mVpp), and while the comparator reads loss 7, 5, 5 or 7 more, about 4 dB, which sets the deassert level. A pmos-input comparator with a CMOS output compares the two common sources, and los_interface carries its output to dvdd.
+
+The assert and deassert levels come from a DC sweep of a DC-equivalent differential input, with the offset loop and the detector's own loop held at their no-input operating point through fustap_core's sense ports and the hysteresis held through the dloss and dhys ports (los_levels bench). Each trip is the mean of the two input signs and is resolved to about 0.3 dB.
+
+.. list-table:: Levels from the DC-equivalent sweep, sign-off run, mVpp at the input
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Setting
+     - tt
+     - ss_hot
+     - ss_cold
+     - ss_cold_rlow
+     - ff_cold
+   * - 3 mVpp, assert / deassert
+     - 2.81 / 4.61
+     - 2.97 / 5.17
+     - 2.62 / 4.27
+     - 2.48 / 4.27
+     - 2.62 / 4.59
+   * - 10 mVpp, assert / deassert
+     - 9.38 / 14.6
+     - 10.8 / 15.3
+     - 8.75 / 12.3
+     - 8.75 / 12.8
+     - 9.75 / 14.8
+
+At the five corners the assert level lies within 1.29 dB of its setting and the hysteresis between 3.0 dB and 5.0 dB, and with iref at 0.95 and 1.05 of its law (ss_hot, ss_cold_rlow) within 1.40 dB. With no input the comparator reads loss at every setting and both hysteresis states. The model predicts the assert levels from the detector's own block run (its trip at the tap) and the model's gain to o4, within 7.9 % of the transistors at every corner (model_assert_level).
+
+Over 20 mismatch samples at ss_cold_rlow the 3 mVpp setting misses. Its assert level spreads from 0.8 mVpp to 3.5 mVpp, and in 2 of 20 samples the comparator reads signal with no input at the assert threshold, so los would not assert. The 5, 7 and 10 mVpp settings hold within 3 dB in every sample. The rows stand in signoff/pending (design failures, Lowest detector level over mismatch).
+
+The DC-equivalent levels hold for slow inputs only. The detector's amplifier falls from a gain of 7.3 at 10 MHz to 1.4 at 1 GHz, so data at 2.5 Gb/s reaches the rectifier smaller than its DC equivalent. A 20 mVpp PRBS7 with a run of 72 equal digits deasserts the 3 and 5 mVpp settings within 10 ns and 16 ns at tt and keeps the comparator high through the run at every corner (3 mVpp setting), but it does not deassert the 7 and 10 mVpp settings outside the run (los_run bench). A stepped 100 MHz sine at the 5 mVpp setting deasserts at 15.0 mVpp and asserts at 7.5 mVpp at tt (``make los_sine``, run once), against 8.1 mVpp and 5.1 mVpp from the DC sweep. These settings are not usable for 2.5 Gb/s data until the amplifier is rebuilt (pending, los_data_levels).
+
+Squelch lifts the common source of the output pair to vdd through a 16 um pmos, so the pair is off whatever o7 does, and six tail units hold outn low, about 54 mV to 75 mV of static differential level. Cross-coupled 2.9 um cap_cmim capacitors cancel the pair's gate-drain overlap, which would otherwise carry o7 into the muted output (59 mVpp at ss_hot). With 0.9 of each assert level and the top of the hysteresis band (20 mVpp) at the input, the muted output moves by at most 5.1 mVpp (ss_hot) and 0.31 mVpp (ff_cold).
+
+In power-down the bias tree pulls vg, vbn, vgf and vbf to vss, opens its divider and its amplifier's bias, and the host gates iref, which leaves the pin at 0 V through the rppd of the level shift. The sense switches of both offset loops open, so their filters keep the offsets they held. The current from vdd and the iref pin is 3.9 uA at tt (4.7 uA at ff_cold), and the level shifters draw under 1 nA from dvdd; the logic's dvdd leakage is not reported by the flow. From pd falling, the first 100 error-free bits of 20 mVpp PRBS7 start after 39 ns at tt and 51 ns at ss_hot (pd_wake bench). On a dark input the comparator stays low from 480 ns to 1 us after pd falls at every corner, but not in 3 of 20 mismatch samples at ss_cold_rlow (pending, with the 3 mVpp setting).
+
+Logic
+~~~~~
+
+rtl/los_logic.sv is 29 flip-flops and one clock gate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Function
+     - Behaviour
+   * - Synchronisers
+     - cmp, squelch and los_level through two flip-flops each; a level change takes effect once two samples agree
+   * - Filters
+     - los rises after 8 consecutive samples of cmp low and falls after 4 high (ASSERT_COUNT, DEASSERT_COUNT)
+   * - Hold
+     - los high and squelch_on on for 8 refclk cycles after reset and 48 after pd falls (HOLD_RESET, HOLD_PD), the filters cleared
+   * - Squelch
+     - squelch_on is the hold, or squelch and los
+   * - Power-down
+     - pd_on follows pd without the clock; in power-down los and squelch_on are high, level is 000 and the core clock is gated
+   * - Reset
+     - rst_n low sets los and squelch_on high and level to 000 at once; release is synchronised to refclk
+
+A self-checking Icarus testbench (benches/logic) runs the RTL against a reference model with random and directed stimulus and counts 0 failures in 25,142 checks, and a reset test counts 0 unknown outputs. flow/run.sh takes the logic through OpenROAD-flow-scripts on ihp-sg13g2 (slow and fast Liberty corners, 100 MHz, fixed seed): 131 cells in 2,520 um2 on a 142 um by 146 um die, routed with no DRC violation, worst setup slack 1.58 ns (slow) and worst hold slack 0.09 ns (fast) with a 5 % derate. The routed netlist passes the same testbench. OpenSTA's power estimate at 100 MHz with its default activity is 0.14 mW (slow) to 0.22 mW (fast Liberty corner), above the 0.1 mW that the plan budgets.
+
+The lane bench runs the amplifier, the detector and the logic together through d_cosim (Icarus) on the extracted core at tt: after reset, 20 mVpp PRBS7, then no input, then the pattern again, with squelch high and the 5 mVpp setting. ``make lane_corners`` runs it at every corner into doc/lane_corners.md.
 
 Behavioural model
 -----------------
@@ -195,4 +295,6 @@ What was not checked
 - The transistor eye uses PRBS7 only. PRBS15 runs through the model alone, with the noise taken as flat at its 1 GHz density, and random jitter from noise is not reported.
 - Inputs above 20 mVpp, overload recovery and the lower cutoff's effect on long runs of equal bits were not simulated on transistors.
 - Mismatch is run with 20 samples for the gain and bandwidth at every corner, 50 for the offset at every corner, five for the eye at ss_hot and ss_cold_rlow, five for supply rejection at tt and ss_hot, 20 for the tails' headroom at ss_cold_rlow, and five through the model bench at tt. The noise rows come from .noise, and the devices are silent in transient.
-- A loss-of-signal detector and coupling between neighbouring lanes are not part of this IP yet.
+- Coupling between neighbouring lanes is not part of this IP yet.
+- The detector, the level shifters, the sense switches and the squelch devices are schematic with estimated loads, and the logic's analog side runs through zero-delay bridges. The lane bench ran at tt only, and doc/lane_corners.md was not made.
+- The detector's noise at the threshold, its levels over the crossings, and the logic's leakage from dvdd were not simulated.

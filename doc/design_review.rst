@@ -295,7 +295,7 @@ No layout of the bias tree or the output stage exists, so their routes and the t
 Review of the drawn core
 ------------------------
 
-After the crossed-corner work one reviewer read the built netlists, benches and results and ran single-corner benches on the extracted core (mismatch samples of the ac bench, the reference current scaled off its law, operating points over process, supply and temperature, supply ripple, supply ramps). Cases 39 to 45 are that review's. The bias tree was then rebuilt (Design failures, Margin over mismatch and the reference tolerance), which also closed case 38, and cases 51 to 54 were met while doing so. Cases 46 to 50 belong to the review of the loss-of-signal detector's plan, which is not built yet. The figures in the last column are from the runs named there: rows of ``signoff run signoff/fustap.toml`` on the extracted cascade and offset loop, and rows of ``signoff run signoff/schematic.toml`` on the schematic.
+After the crossed-corner work one reviewer read the built netlists, benches and results and ran single-corner benches on the extracted core (mismatch samples of the ac bench, the reference current scaled off its law, operating points over process, supply and temperature, supply ripple, supply ramps). Cases 39 to 45 are that review's. The bias tree was then rebuilt (Design failures, Margin over mismatch and the reference tolerance), which also closed case 38, and cases 51 to 54 were met while doing so. Cases 46 to 50 belong to the review of the loss-of-signal detector's plan (below). The figures in the last column are from the runs named there: rows of ``signoff run signoff/fustap.toml`` on the extracted cascade and offset loop, and rows of ``signoff run signoff/schematic.toml`` on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -361,4 +361,49 @@ After the crossed-corner work one reviewer read the built netlists, benches and 
      - minor
      - With case 41.
      - power_range at every crossing (schematic): 6.9 mW to 12.2 mW (ff, rsil bcs, cap_cmim wcs, 100 C, 1.32 V)
+
+Review of the loss-of-signal plan
+---------------------------------
+
+One reviewer read the plan's sections on margin and on the loss-of-signal detector against the built amplifier and checked its numbers with schematic runs of its own. Each fix went into the plan before the detector was built. Case 55 was met while building it. The figures are from rows of ``signoff run signoff/fustap.toml`` (extracted cascade and offset loop, the detector, level shifters and logic interface as schematic) unless the last column names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 46
+     - The gain to o4 at 100 MHz is only 4.0 to 5.3, so the lowest level gives about 6 mV at the tap, while the offsets left at o4 reach 8.8 mV and a 1/25 replica of the stages before the tap has 12 mV of offset sigma. los would never assert in some samples.
+     - serious
+     - The detector amplifies o4 and cancels its own offset with a loop of its own, and its threshold is a current across resistors on a replica rectifier, with no replica of the cascade. The 3 mVpp setting still misses over mismatch (three recorded attempts in the design failures), so the fix is only partly met.
+     - los_dark and los_assert_level at every corner (met, 1.29 dB worst); los_dark_mismatch and los_assert_level_mismatch, 20 samples at ss_cold_rlow: not met at 3 mVpp (2 of 20 samples read signal with no input), pending
+   * - 47
+     - In power-down the offset loop's filter discharges, and on wake-up the stored offset reads at the tap as signal for up to about 1 us, so los falls on a dark input.
+     - serious
+     - The sense paths of both offset loops open in power-down, so both filters keep their charge, and the logic holds los and squelch for 48 refclk cycles after pd falls.
+     - pd_wake at tt and ss_hot (39 ns and 51 ns to 100 error-free bits); power_down_dark at every corner (met); power_down_dark_mismatch, 20 samples at ss_cold_rlow: 3 samples read signal, pending with case 46
+   * - 48
+     - The 10 uA power-down current cannot be met as counted: iref keeps flowing or drives an open node, and the logic's clock draws up to 83 uA from dvdd.
+     - serious
+     - The host gates iref with pd, the pin is pulled to 0 V through rppd, the divider and amplifier bias of the bias tree open, and the logic's core clock is gated.
+     - power_down_current at tt: 3.9 uA from vdd and the iref pin, the pin at 0 V, under 1 nA from the level shifters on dvdd (the logic's leakage not reported)
+   * - 49
+     - Cutting the output stage's tail leaves 28 mVpp to 42 mVpp of feedthrough at ss_hot, above the 20 mVpp squelch budget.
+     - serious
+     - Squelch lifts the output pair's common source to vdd, six tail units hold outn low, and cross-coupled 2.9 um cap_cmim neutralise the pair's gate-drain overlap, which alone carried 59 mVpp.
+     - squelch_activity at 0.9 of each assert level and at 20 mVpp, ss_hot and ff_cold: at most 5.1 mVpp; lane_squelch at tt
+   * - 50
+     - Stepped transients for the levels cost about 100 core-minutes each, and a whole-circuit bench with three events of 300 ns about 35 minutes of one core.
+     - serious
+     - Levels from one DC sweep of a DC-equivalent input with both loops and the hysteresis held (48 to 66 CPU seconds a run); the lane bench at 40 ps steps at tt in CI; every new bench prints its CPU time. The stepped-sine check does not agree with the DC sweep (case 55).
+     - cpu_s of los_levels, los_run, squelch, power_down and lane; los_sine at tt, run once: 15.0 / 7.5 mVpp against 8.1 / 5.1 mVpp from the DC sweep
+   * - 55
+     - The detector's amplifier ahead of the rectifier falls from a gain of 7.3 at 10 MHz to 1.4 at 1 GHz, so 2.5 Gb/s data reads smaller than its DC-equivalent, and a 20 mVpp PRBS7 does not deassert the 7 and 10 mVpp settings.
+     - serious
+     - None yet. A wider amplifier or a tap further down the cascade is needed; a trial with quartered loads was not kept (design failures, Detector response to data).
+     - los_data_levels at tt, every setting: not met at 7 and 10 mVpp, pending
 

@@ -15,7 +15,9 @@ The gain comes from a cascade of seven resistively loaded NMOS differential pair
                                                       +-- vbf --- the feedback pairs' tails
 ```
 
-doc/datasheet.rst is the reference manual: ports, the reference current and its law, operating conditions, the results per corner from the sign-off run, the behavioural model and its PRBS15 eyes, the layouts and what was not checked. Fustap has no logic.
+doc/datasheet.rst is the reference manual: ports, the reference current and its law, operating conditions, the results per corner from the sign-off run, the behavioural model and its PRBS15 eyes, the layouts and what was not checked.
+
+A loss-of-signal detector senses stage 4's output, and its logic (rtl/los_logic.sv) raises los when the input falls below a selectable level (3, 5, 7 or 10 mVpp), mutes the output while los is high if squelch is set, and powers the lane down on pd. The detector and the level shifters between the logic's supply (dvdd) and vdd are transistor blocks, and the logic goes through OpenROAD-flow-scripts on ihp-sg13g2.
 
 ## Blocks
 
@@ -26,10 +28,14 @@ Each block is one flat subcircuit in its own file, with the reason for each size
 | circuits/cascade.sp | cascade | seven stages with rsil loads and 16 um tail fingers on vbn, three active-feedback pairs with their tails on vbf, neutralisation on every stage; every stage output and every feedback pair's gate pair is a port |
 | circuits/offset_loop.sp | offset_loop | 1 MOhm rhigh per side with a 3.3 pF floating cap_cmim, lightly degenerated 32 um Gm pair with two tails |
 | circuits/bias_tree.sp | bias_tree | main reference of seven tail fingers under a replica input device, one finger under rppd between the pin and the gates, the feedback reference held at a replica tail node by a small amplifier, the squared rsil to rppd law, rppd and cap_cmim filters on vbn and vbf |
-| circuits/cml_output.sp | cml_output | 28 um NMOS pair with 391 ohm rsil loads and a tail of 25 fingers |
-| circuits/fustap.sp | fustap, fustap_core | wiring of the four blocks and the estimated loads of the routes between them |
+| circuits/cml_output.sp | cml_output | 28 um NMOS pair with 391 ohm rsil loads and a tail of 25 fingers, cross-coupled neutralisation, squelch devices |
+| circuits/los_detector.sp | los_detector | two gain stages on o4 with an offset loop of their own, full-wave rectifier against a replica carrying the threshold, threshold bank with level and hysteresis switches, comparator |
+| circuits/los_interface.sp | los_interface | level shifters from dvdd to vdd (pd, squelch, three level lines) and from vdd to dvdd (the comparator) |
+| circuits/sense_hold.sp | sense_hold | pmos switches between o7 and the offset loop's filter, open in power-down |
+| circuits/fustap.sp | fustap, fustap_core | wiring of the blocks and the estimated loads of the routes between them |
+| rtl/los_logic.sv | los_logic | synchronisers, assert and deassert filters, holds after reset and pd, squelch and power-down control, clock gating, level select |
 
-The cascade and the offset loop are drawn, and every bench runs on their extracted netlists. The bias tree and the output stage stay schematic. The routes between blocks are not drawn, so their loads stay as estimates in wires_route (input pins, o1 to the offset loop, o7 to the output stage and the offset loop, the straps that close the feedback pairs, output pins), with coupling between the p and n lines. fustap_core brings out every loop as a pair of ports (the three feedback pairs' gates and the offset loop's sense inputs), so a bench can open one loop and inject in series with it. The top level, fustap, closes them all.
+The cascade and the offset loop are drawn, and every bench runs on their extracted netlists. The bias tree and the output stage stay schematic. The routes between blocks are not drawn, so their loads stay as estimates in wires_route (input pins, o1 to the offset loop, o7 to the output stage and the offset loop, the straps that close the feedback pairs, output pins), with coupling between the p and n lines. fustap_core brings out every loop as a pair of ports (the three feedback pairs' gates, the offset loop's sense inputs, the detector's own loop and its hysteresis select), so a bench can open one loop and inject in series with it or hold it. The top level, fustap, closes them all.
 
 ## Ports
 
@@ -40,6 +46,13 @@ The cascade and the offset loop are drawn, and every bench runs on their extract
 | iref | input | reference current, 206 uA at tt, 0.103 V times T / 300.15 K over a kit rsil 4 um by 285.7 um, within 5 %, sunk by the bias tree at 0.54 V to 0.89 V |
 | vdd | supply | 1.08 V to 1.32 V |
 | vss | ground | substrate and ground |
+| los | output (dvdd) | high while the input amplitude is below the assert level |
+| los_level[1:0] | input (dvdd) | assert level: 3, 5, 7 and 10 mVpp differential at the input |
+| squelch | input (dvdd) | while high and los is high, the output is held at one static differential level |
+| pd | input (dvdd) | powers the amplifier and the detector down; the host gates iref with it |
+| refclk | input (dvdd) | 100 MHz clock of the logic, gated inside in power-down |
+| rst_n | input (dvdd) | reset of the logic, asserted asynchronously, released on refclk |
+| dvdd | supply | logic supply, 1.08 V to 1.32 V, independent of vdd |
 
 ## Layout
 
@@ -88,6 +101,8 @@ signoff/schematic.toml runs the short benches on the schematic at every crossing
 
 The model bench fits the behavioural model to block runs of the same netlists at each corner (doc/datasheet.rst, Behavioural model). Against the transistors of the same run its bandwidth is within 3.7 % at every corner (model_agreement, worst at ff_cold), its gain within 0.013 dB, its noise within 1.6 % and its lower cutoff within 0.8 %. Over five mismatch samples at tt its residual offset spans -0.54 mV to 0.86 mV (3 sigma).
 
+The detector's rows hold at the five corners on the same run: the assert levels within 1.29 dB of their settings (1.40 dB with iref 5 % off its law), 3.0 dB to 5.0 dB of hysteresis, loss read at every setting with no input, the comparator high through 72 equal digits of a 20 mVpp PRBS7, at most 5.1 mVpp at the muted output, 3.9 uA in power-down at tt, 39 ns (tt) and 51 ns (ss_hot) from pd falling to error-free data, and the model's assert levels within 7.9 % of the transistors'. The logic's testbenches count no failure on the RTL and the routed netlist, and the routed logic has 1.58 ns of setup and 0.09 ns of hold slack with a 5 % derate. Three things are not met, and their rows stand in signoff/pending: the 3 mVpp setting over 20 mismatch samples at ss_cold_rlow (its level spreads over more than 3 dB, and 2 samples read signal with no input), the same samples after a power-down, and the response of the 7 and 10 mVpp settings to 2.5 Gb/s data, which their DC-equivalent levels overstate (doc/datasheet.rst, Loss-of-signal detector, squelch and power-down).
+
 doc/failures.rst records how the mismatch and reference-tolerance margins were won and what was tried and not kept.
 
 ![PRBS7 eye at tt](doc/eye_tt.png)
@@ -123,7 +138,7 @@ The surface is from `make sweep`.
 
 ## Running
 
-The project needs ngspice 45, Magic and KLayout with the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with numpy, scipy, matplotlib and pytest, the klayout Python module in $PYTHON_EXE, GNU make, and `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item stands on the pending list, signoff/pending, which CI prints.
+The project needs ngspice 45 (with its d_cosim and Icarus bridge), Magic and KLayout with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog, Yosys and OpenROAD-flow-scripts in $FLOW_HOME (ihp-sg13g2 platform), Python 3.11 with numpy, scipy, matplotlib and pytest, the klayout Python module in $PYTHON_EXE, GNU make, and `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item stands on the pending list, signoff/pending, which CI prints.
 
 On a fresh machine, from the project root:
 
@@ -132,16 +147,16 @@ make setup all     # installs the Python packages, runs the PRBS7 eye at tt and 
 make setup test    # installs the Python packages, runs pytest, builds the GDS, runs signoff run on every configuration, prints the pending list
 ```
 
-`make test` fails on SIGNOFF FAIL or ERROR and passes on SIGNOFF OPEN. `bash .ci/run` is what CI runs, and it ends in `make setup test`.
+`make test` runs the configurations side by side and fails on SIGNOFF FAIL or ERROR and passes on SIGNOFF OPEN. `bash .ci/run` is what CI runs, and it ends in `make setup test`.
 
 | Configuration | Kind | Judges |
 |---|---|---|
-| signoff/fustap.toml | models | every row of the specification and the project's own rows, on the extracted cascade and offset loop |
+| signoff/fustap.toml | models | every row of the specification and the project's own rows, on the extracted cascade and offset loop, the detector's, squelch and power-down rows, the logic's testbenches and flow, and the whole lane with its logic at tt |
 | signoff/cascade.toml | analog | DRC, LVS and extraction of the cascade, and the amplifier's gain around it |
 | signoff/offset_loop.toml | analog | DRC, LVS and extraction of the offset loop, and its sense filter's pole |
 | signoff/schematic.toml | models | on the schematic at every crossing of the operating range: every tail's headroom and ratio (read by instance name), power, output swing and the bias loops' margins; start-up and wake-up at the locked corners |
 
-Other targets are `make gds` (the drawn blocks), `make pictures` (their plan views), `make sweep` (the sweep and its surface), `make devices` (device data, a few seconds of ngspice), `make prbs` (benches/prbs7.inc and the wake-up bench's 757-bit benches/prbs7_wake.inc, generated by fustap.prbs), `make model` (the model bench at every corner and the datasheet's AC plots), `make prbs15` (the model's PRBS15 eyes at every corner, doc/prbs15_eyes.rst and doc/prbs15_eye.png, after `make eye`), `make results` (doc/results.rst, the datasheet's table, from the last `signoff run signoff/fustap.toml`) and `make crossed` (every block's short benches at the crossed corners of crossings/corners.toml, 44 minutes on 7 cores when it had the 12 crossings of ss, tt and ff, most of it the eye, and not run since sf and fs were added, and doc/crossed_corners.md from signoff's tables). While designing, `signoff sim signoff/fustap.toml BENCH --corner tt` runs one bench at one corner.
+Other targets are `make gds` (the drawn blocks), `make pictures` (their plan views), `make sweep` (the sweep and its surface), `make devices` (device data, a few seconds of ngspice), `make prbs` (benches/prbs7.inc, the wake-up bench's 757-bit benches/prbs7_wake.inc, the lane bench's benches/prbs7_lane.inc and the long-run pattern benches/prbs7_run.inc, generated by fustap.prbs), `make logic` (the logic's testbenches on the RTL), `make flow` (the logic through OpenROAD-flow-scripts in build/flow, its figures and the testbenches on the routed netlist), `make lane` and `make lane_corners` (the whole lane with its logic at tt, and at every corner into doc/lane_corners.md), `make los_sine` (the detector against a stepped 100 MHz sine at tt, records/fustap.toml), `make model` (the model bench at every corner and the datasheet's AC plots), `make prbs15` (the model's PRBS15 eyes at every corner, doc/prbs15_eyes.rst and doc/prbs15_eye.png, after `make eye`), `make results` (doc/results.rst, the datasheet's table, from the last `signoff run signoff/fustap.toml`) and `make crossed` (every block's short benches at the crossed corners of crossings/corners.toml, 44 minutes on 7 cores when it had the 12 crossings of ss, tt and ff, most of it the eye, and not run since sf and fs were added, and doc/crossed_corners.md from signoff's tables). While designing, `signoff sim signoff/fustap.toml BENCH --corner tt` runs one bench at one corner.
 
 ## Benches
 
@@ -161,6 +176,14 @@ Other targets are `make gds` (the drawn blocks), `make pictures` (their plan vie
 | startup | dc_mv, ramp_mv | vbn, vbf, the iref pin and an output after supply ramps from 0 V and after supply sweeps from below and above, against the operating point (signoff/schematic.toml) |
 | bias_loop | phase_margin_deg | both reference loops opened at their gates, Middlebrook's double injection, margin by `fustap.loop --local` (signoff/schematic.toml) |
 | wake | wake_ns, errors_after | 100 ns supply ramp with iref following it and 20 mVpp PRBS7, time from vdd at 90 % to the first run of 100 correct bits, by fustap.wake (signoff/schematic.toml) |
+| los_levels | assert and deassert levels of each setting in mVpp, assert_error_db, hysteresis_min_db, hysteresis_max_db, idle_low | one DC sweep of a DC-equivalent input through the four settings with the hysteresis held on and off, the offset loop and the detector's own loop held at their no-input point; each trip the mean of both input signs |
+| los_run | run_cmp_least, deassert_ns | 20 mVpp PRBS7 with a run of 72 equal digits at a level select, the comparator's least output from 40 ns on |
+| squelch | activity_mv, level_mv | squelch on, PRBS7 scaled to the amplitude, peak-to-peak differential output from 8 ns to 20 ns |
+| power_down | pd_supply_ua, pd_iref_pin_mv, pd_dvdd_ua, dark_cmp_mv | operating point with pd high and iref gated; then 100 ns of pd in a transient and the comparator on a dark input from 480 ns to 1 us after pd falls |
+| pd_wake | wake_ns, errors_after | 50 ns of pd in 20 mVpp PRBS7, time from pd falling to the first 100 correct bits, by `fustap.wake --pd` |
+| los_interface | delay_max_ns, ivdd_ua, idvdd_ua | every level shifter at the corner's supplies and with vdd and dvdd 0.24 V apart either way |
+| lane | deassert_ns, assert_ns, deassert2_ns, squelch_mv, bit_errors, cpu_s | amplifier, detector and logic (d_cosim, Icarus) on two PRBS7 bursts after reset with squelch high, by fustap.lane |
+| logic, logic_flow | failures, unknown_outputs; slacks, violations and the routed netlist's failures | command benches: benches/logic/run.sh on the RTL, flow/run.sh through OpenROAD-flow-scripts |
 | filter | pole_khz | the offset loop's sense filter alone, biased from the bias tree, its Gm drains on stage 1's loads (signoff/offset_loop.toml) |
 | model | the model's gain_db, bandwidth_ghz, lower_cutoff_mhz, input_noise_nv and offset_mv, the same five from the transistors, bandwidth_error_pct | command bench `python3 -m fustap.model_bench`: block runs (benches/model_ac.sp and benches/model_dc.sp) through the corner's header and netlist, the model's parameters fitted to them, and the whole amplifier's AC, .noise and DC offset with every loop closed |
 
@@ -174,5 +197,6 @@ Every bench drives the input through 50 ohm per side (25 ps edges in the eye ben
 | tests/faults/uncrossed_feedback_pair.patch (schematic and layout script) | bandwidth (the pair latches), and feedback_pair_stability (its loop gain turns negative) as a second entry |
 | tests/faults/crossed_common_centroid.patch (layout script) | LVS of the cascade |
 | tests/faults/stage1_quarter_tail.patch (schematic and layout script) | gain, and model_gain (the model's gain from the block runs) as a second entry |
+| tests/faults/los_deassert_count.patch (RTL) | logic_function (the deassert filter compared against the assert count) |
 
-Fustap has no logic, so it has no logic testbench, OpenROAD flow or logic fault. doc/design_review.rst holds the review of the plan and of the built design, and doc/failures.rst the design failures met so far.
+doc/design_review.rst holds the review of the plan and of the built design, and doc/failures.rst the design failures met so far.
