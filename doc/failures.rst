@@ -148,3 +148,13 @@ Detector response to data
 -------------------------
 
 The levels come from a DC-equivalent sweep, which assumes that the rectifier reads data of amplitude V as it reads a DC difference V. The detector's two-stage amplifier ahead of the rectifier (rppd loads of 10 kOhm and 14 kOhm) has its gain down from 7.3 at 10 MHz to 3.7 at 300 MHz and 1.4 at 1 GHz at tt (an AC run of the whole amplifier from o4 to the rectifier's inputs), so a 20 mVpp PRBS7 reaches the rectifier well below its DC-equivalent size. In los_run at tt the 3 and 5 mVpp settings deassert on it within 10 ns and 16 ns, and the 7 and 10 mVpp settings (DC-equivalent deassert 10.8 mVpp and 14.6 mVpp) only during the pattern's run of 72 equal bits. A stepped 100 MHz sine at the 5 mVpp setting deasserts at 15.0 mVpp and asserts at 7.5 mVpp, against 8.1 mVpp and 5.1 mVpp from the DC sweep (los_sine bench, run once at tt). A trial that quartered the second stage's load and doubled the first stage's current (and a cap on the rectifier's common source) moved the settings' data response by little, because the first stage, held to 4 um devices by the tap's 5 fF, then set a pole near 500 MHz. los_data_levels stands in the pending list.
+
+Operating point with the divider's power-down switch at the bottom
+------------------------------------------------------------------
+
+With the bias tree's power-down switch between the replica divider and vss, the first sign-off run of the detector's design had no operating point in a few mismatch samples and tolerance runs at ss_cold and ss_cold_rlow (gmin stepping, source stepping and the transient operating point all failed, with the bench reference's node at NaN). Removing that switch alone cured the failing samples, and a pmos switch between vdd and the divider's top (gate pd) does the same job without the failure (two samples at ss_cold and ss_cold_rlow, ac bench). The top resistor is 0.1 um shorter for the switch's 0.2 kOhm.
+
+Wake-up from a 0 V supply
+-------------------------
+
+Since the detector, the level shifters and the squelch devices joined the top level, the wake bench (100 ns supply ramp from 0 V with uic) stops with "timestep too small" 65 ns to 110 ns into the ramp at tt and ff_cold, also with gear integration and with dvdd ramping beside vdd. The cause was not found in the time spent, so wake_up stands in the pending list. The start-up bench (operating point from both sides and supply ramps, without data) still passes at tt.
