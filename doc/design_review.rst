@@ -400,7 +400,7 @@ One reviewer read the plan's sections on margin and on the loss-of-signal detect
      - Stepped transients for the levels cost about 100 core-minutes each, and a whole-circuit bench with three events of 300 ns about 35 minutes of one core.
      - serious
      - Levels from one DC sweep of a DC-equivalent input with both loops and the hysteresis held (48 to 66 CPU seconds a run); the lane bench at 40 ps steps at tt in CI; every new bench prints its CPU time. The stepped-sine check does not agree with the DC sweep (case 55).
-     - cpu_s of los_levels, los_run, squelch, power_down and lane; los_sine at tt, run once: 15.0 / 7.5 mVpp against 8.1 / 5.1 mVpp from the DC sweep
+     - cpu_s of los_levels, los_run, squelch, power_down and lane (690 CPU seconds at tt for 600 ns, with los falling, rising and falling again and no bit error); los_sine at tt, run once: 15.0 / 7.5 mVpp against 8.1 / 5.1 mVpp from the DC sweep
    * - 55
      - The detector's amplifier ahead of the rectifier falls from a gain of 7.3 at 10 MHz to 1.4 at 1 GHz, so 2.5 Gb/s data reads smaller than its DC-equivalent, and a 20 mVpp PRBS7 does not deassert the 7 and 10 mVpp settings.
      - serious
