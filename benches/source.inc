@@ -10,9 +10,6 @@
 * starts with gmin stepping, which saves about a third of each operating point
 .option noopiter
 
-* the KLU solver takes about a fifth off an AC run of the whole amplifier, with the same figures
-.option klu
-
 vcm cm 0 {vdd-0.25+vcm_offset}
 ep tp cm dp 0 0.5
 en tn cm dp 0 -0.5

@@ -158,3 +158,8 @@ Wake-up from a 0 V supply
 -------------------------
 
 Since the detector, the level shifters and the squelch devices joined the top level, the wake bench (100 ns supply ramp from 0 V with uic) stops with "timestep too small" 65 ns to 110 ns into the ramp at tt and ff_cold, also with gear integration and with dvdd ramping beside vdd. The cause was not found in the time spent, so wake_up stands in the pending list. The start-up bench (operating point from both sides and supply ramps, without data) still passes at tt.
+
+Solver option and flow in the CI run
+------------------------------------
+
+The CI run of the detector's design (bash .ci/run in a fresh clone) lost the noise and model rows, because ngspice's KLU solver, added to every bench for speed, does not support .noise, and the model fault then failed without the fault. The option was removed (noise bench at tt: 3.27 nV/rtHz again). The same run lost the flow's rows: flow/run.sh inherited the jobserver flags of ``make test`` and the flow's own make broke its target order. The script now clears MAKEFLAGS, and ``make -j 2 flow`` routes the logic with the figures of its first run.
