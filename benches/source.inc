@@ -10,6 +10,11 @@
 * starts with gmin stepping, which saves about a third of each operating point
 .option noopiter
 
+* 1000 Newton iterations a gmin or source step (100 by default) and 500 a DC sweep point (50): with the
+* detector, the level shifters and the power-down switches on the top level, some steps of the stepping
+* need more than 100, and mismatch samples at the cold corners were left without an operating point
+.option itl1=1000 itl2=500
+
 vcm cm 0 {vdd-0.25+vcm_offset}
 ep tp cm dp 0 0.5
 en tn cm dp 0 -0.5
