@@ -27,7 +27,9 @@ set num_threads=1
 save v(outp) v(outn) v(vdd)
 * the record covers 300 ns, so a lane that has not woken by about 200 ns fails the bench
 * rather than reading a figure; uic starts every node at 0 V with the supply
-tran 10p 300n uic
+* a 20 ps ceiling on the step, because ngspice's own choice stopped at a data edge during the ramp
+* with "timestep too small" at every corner once the detector and the level shifters were on the top level
+tran 10p 300n 0 20p uic
 set wr_singlescale
 set wr_vecnames
 set numdgt=15

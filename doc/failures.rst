@@ -157,9 +157,14 @@ With the bias tree's power-down switch between the replica divider and vss, the 
 Wake-up from a 0 V supply
 -------------------------
 
-Since the detector, the level shifters and the squelch devices joined the top level, the wake bench (100 ns supply ramp from 0 V with uic) stops with "timestep too small" 65 ns to 110 ns into the ramp at tt and ff_cold, also with gear integration and with dvdd ramping beside vdd. The cause was not found in the time spent, so wake_up stands in the pending list. The start-up bench (operating point from both sides and supply ramps, without data) still passes at tt.
+Since the detector, the level shifters and the squelch devices joined the top level, the wake bench (100 ns supply ramp from 0 V with uic) stopped with "timestep too small" 65 ns to 110 ns into the ramp at every corner, also with gear integration, with dvdd ramping beside vdd and with 100 iterations a time point. Each stop fell exactly on an edge of the input pattern (65.4 ns at tt and ss_cold, 73.4 ns at ff_cold) with a step of 1e-23 s, so ngspice's step control, not the circuit, failed there. With a 20 ps ceiling on the step the bench runs again: the first 100 error-free bits begin 34 ns (tt) and 19 ns (ss_cold) before the supply reaches 90 % (signoff sim of the wake bench, schematic).
 
 Solver option and flow in the CI run
 ------------------------------------
 
 The CI run of the detector's design (bash .ci/run in a fresh clone) lost the noise and model rows, because ngspice's KLU solver, added to every bench for speed, does not support .noise, and the model fault then failed without the fault. The option was removed (noise bench at tt: 3.27 nV/rtHz again). The same run lost the flow's rows: flow/run.sh inherited the jobserver flags of ``make test`` and the flow's own make broke its target order. The script now clears MAKEFLAGS, and ``make -j 2 flow`` routes the logic with the figures of its first run.
+
+Operating points lost to the iteration limit
+--------------------------------------------
+
+After the KLU option was removed, three of the runs that had no operating point in that CI run still had none: offset sample 44 at ss_cold_rlow and window sample 9 at ss_cold_rlow with the input 50 mV low (gmin stepping, source stepping and the transient operating point failed, "trouble with node iref"), and the swing bench at ss with rsil wcs, 0 C and 1.08 V. The first two converge once a gmin or source step may take 1000 Newton iterations instead of ngspice's 100 (benches/source.inc now sets itl1=1000 and itl2=500), with an offset of 0.146 mV and a gain of 33.08 dB. More stepping (gminsteps=100, or srcsteps=100) did not help. The swing bench still failed with the larger limits, because the detector's own offset loop was closed in its DC sweep, and its integrator chased the limited DC that the open main loop leaves at o4. The bench now holds that loop as it holds the main one, which is what a run of equal bits does, and the failing point gives 507 mV (runs of the saved decks of that CI run with only these changes, schematic of the detector).

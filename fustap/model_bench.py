@@ -54,6 +54,14 @@ def run_deck(name, folder, header, netlist, parameters=None):
     return read_figures(log)
 
 
+def is_mismatch_sample(header):
+    """True where the corner's header selects the kit's mismatch model sections, which only a sample does."""
+    sections = [line.split()[-1] for line in header.splitlines() if line.lower().startswith(".lib ")]
+    if not sections:
+        raise ValueError("the header selects no model section")
+    return any(section.endswith("_mismatch") for section in sections)
+
+
 def read_figures(log):
     figures = {}
     for line in log.splitlines():
@@ -319,11 +327,13 @@ def main():
         print(f"fustap.model_bench: {error}", file=sys.stderr)
         return 1
 
+    # the detector's rows run at the corners only, so a mismatch sample skips its two runs;
     # a detector that finds no trip leaves its figures out, so only the rows that read them fail
     try:
-        detector = run_deck("model_detector", folder, header, netlist, {"tap_cm": need(dc, "tap_cm")})
-        levels = run_deck("los_levels", folder, header, netlist)
-        figures.update(detector_figures(parameters, detector, levels))
+        if not is_mismatch_sample(Path(header).read_text()):
+            detector = run_deck("model_detector", folder, header, netlist, {"tap_cm": need(dc, "tap_cm")})
+            levels = run_deck("los_levels", folder, header, netlist)
+            figures.update(detector_figures(parameters, detector, levels))
     except (RuntimeError, ValueError, OSError) as error:
         print(f"fustap.model_bench: no detector figures: {error}", file=sys.stderr)
 

@@ -226,3 +226,12 @@ def test_detector_figures_missing_or_zero_fail():
     detector, levels = levels_and_trips([3.0, 0.0, 7.0, 10.0])
     with pytest.raises(RuntimeError, match="no assert level"):
         model_bench.detector_figures(tap_of_120(), detector, levels)
+
+
+def test_a_mismatch_sample_is_told_from_a_corner():
+    corner = "* tt\n.lib /kit/cornerMOSlv.lib mos_tt\n.lib /kit/cornerRES.lib res_typ\n.temp 27\n"
+    sample = "* tt sample 1\n.lib /kit/cornerMOSlv.lib mos_tt_mismatch\n.lib /kit/cornerRES.lib res_typ_mismatch\n"
+    assert not model_bench.is_mismatch_sample(corner)
+    assert model_bench.is_mismatch_sample(sample)
+    with pytest.raises(ValueError):
+        model_bench.is_mismatch_sample("* tt\n.temp 27\n")
