@@ -2,7 +2,7 @@ Fustap loss-of-signal levels: assert and deassert of a DC-equivalent input at ev
 .include circuits/fustap.sp
 .include benches/supply.inc
 .include benches/source.inc
-.param vcm_offset=0 points=40 fraction_step=0.075
+.param vcm_offset=0 points=40 back=10 fraction_step=0.075
 
 * both loops follow their outputs until hold is set, then keep the voltages left in hsp to hdn
 vhold hold 0 0
@@ -17,16 +17,17 @@ bdsenn dsenn 0 v = v(hold) > 0.5 ? v(hdn) : v(dpren)
 
 * one sweep of an index through the four settings, each with the hysteresis held on (the loss state,
 * whose trip is the deassert level) and then off (the assert level); in each part the DC input runs
-* from zero to 3 times half the setting, back, to the same negative and back, so the setting and the
-* hysteresis change at zero input and every step is small. The comparator, open with its hysteresis
+* from zero to 3 times half the setting in small steps, back in steps four times as large, to the same
+* negative and back, so the setting and the hysteresis change at zero input. The comparator, open with its hysteresis
 * held, crosses on each side without the jump that a closed hysteresis loop makes in a DC sweep.
 vindex index 0 0
-bpart part 0 v = floor((v(index) + 0.5)/(4*{points}+1))
+bpart part 0 v = floor((v(index) + 0.5)/(2*{points}+2*{back}+1))
 bsetting setting 0 v = floor((v(part) + 0.5)/2)
 bhys hys_on 0 v = v(part) - 2*v(setting) < 0.5 ? 1 : 0
-bstep local 0 v = v(index) - v(part)*(4*{points}+1)
+bstep local 0 v = v(index) - v(part)*(2*{points}+2*{back}+1)
 bhalf half 0 v = 1e-3*(v(setting) < 0.5 ? 1.5 : v(setting) < 1.5 ? 2.5 : v(setting) < 2.5 ? 3.5 : 5)
-bshape shape 0 v = v(local) < {points}+0.5 ? v(local) : v(local) < 3*{points}+0.5 ? 2*{points} - v(local) : v(local) - 4*{points}
+bshape shape 0 v = v(local) < {points}+0.5 ? v(local) : v(local) < {points}+{back}+0.5 ? {points} - (v(local) - {points})*{points}/{back}
++ : v(local) < 2*{points}+{back}+0.5 ? {points}+{back} - v(local) : (v(local) - 2*{points} - 2*{back})*{points}/{back}
 bin dp 0 v = {fraction_step}*v(half)*v(shape)
 bdhys dhys 0 v = v(hys_on)*v(vdd)
 
@@ -50,14 +51,14 @@ alter vhdp dc = v(dprep)
 alter vhdn dc = v(dpren)
 alter vhold dc = 1
 destroy all
-dc vindex 0 1287 1
+dc vindex 0 807 1
 
 * the crossing of half vdd going out from zero on each side, interpolated, and the mean of the two
 * magnitudes, because data meets an offset left at the rectifier with both signs; the zero-input
 * point of every part must read low
 let c = v(xdut.cmp)/v(vdd)
 let x = v(dp)
-let segment = 161
+let segment = 101
 let levels = vector(4)
 let levels[0] = 3
 let levels[1] = 5
@@ -73,9 +74,9 @@ while part lt 8
   end
   let side = 0
   while side lt 2
-    let index = first + 1 + side*80
+    let index = first + 1 + side*50
     let found = 0
-    while index le first + 40 + side*80
+    while index le first + 40 + side*50
       if found = 0
         if c[index] gt 0.5 and c[index-1] le 0.5
           let fraction = (0.5 - c[index-1])/(c[index] - c[index-1])
