@@ -325,7 +325,7 @@ After the crossed-corner work one reviewer read the built netlists, benches and 
      - After a 100 ns supply ramp the supply current took 2.3 us to reach 90 %, and the eye was closed at 300 ns. The 50 kOhm rhigh on vbn drove 15 to 20 pF of tail gates.
      - serious for a lane that is powered down between bursts
      - 3 kOhm of rppd with 0.6 pF of cap_cmim on vbn and on vbf.
-     - wake bench and wake_up row at the locked corners (schematic): the first 100 error-free bits begin 2.7 ns (ss_hot) to 45 ns (ff_cold) before the supply reaches 90 %
+     - wake bench and wake_up row at the locked corners (schematic): the first 100 error-free bits begin 2.7 ns (ss_hot) to 45 ns (ff_cold) before the supply reaches 90 %, and 6.7 ns (ss_hot) to 42 ns (ff_cold) before it with the detector and the level shifters on the top level
    * - 43
      - 20 samples at ss_hot gave a least tail VDS - VDSAT of -3.0 mV.
      - minor

@@ -157,7 +157,7 @@ With the bias tree's power-down switch between the replica divider and vss, the 
 Wake-up from a 0 V supply
 -------------------------
 
-Since the detector, the level shifters and the squelch devices joined the top level, the wake bench (100 ns supply ramp from 0 V with uic) stopped with "timestep too small" 65 ns to 110 ns into the ramp at every corner, also with gear integration, with dvdd ramping beside vdd and with 100 iterations a time point. Each stop fell exactly on an edge of the input pattern (65.4 ns at tt and ss_cold, 73.4 ns at ff_cold) with a step of 1e-23 s, so ngspice's step control, not the circuit, failed there. With a 20 ps ceiling on the step the bench runs again: the first 100 error-free bits begin 34 ns (tt) and 19 ns (ss_cold) before the supply reaches 90 % (signoff sim of the wake bench, schematic).
+Since the detector, the level shifters and the squelch devices joined the top level, the wake bench (100 ns supply ramp from 0 V with uic) stopped with "timestep too small" 65 ns to 110 ns into the ramp at every corner, also with gear integration, with dvdd ramping beside vdd and with 100 iterations a time point. Each stop fell exactly on an edge of the input pattern (65.4 ns at tt and ss_cold, 73.4 ns at ff_cold) with a step of 1e-23 s, so ngspice's step control, not the circuit, failed there. With a 20 ps ceiling on the step the bench runs again: the first 100 error-free bits begin 6.7 ns (ss_hot) to 42 ns (ff_cold) before the supply reaches 90 % (signoff sim of the wake bench at the locked corners, schematic).
 
 Solver option and flow in the CI run
 ------------------------------------
