@@ -2,6 +2,9 @@ Fustap model: small-signal block runs and the transistor reference
 .include circuits/fustap.sp
 .include benches/supply.inc
 .include benches/source.inc
+
+* twenty AC runs each solve the same operating point again, so they skip the first Newton try
+.option noopiter
 .param vcm_offset=0
 vin dp 0 dc 0 ac 1
 

@@ -6,14 +6,12 @@
 * a 1 TOhm shunt on every node lets the operating point of the extracted core converge at the cold corners
 .option rshunt=1e12
 
-* Newton from the initial guess never converges on the whole amplifier, so the operating point
-* starts with gmin stepping, which saves about a third of each operating point
-.option noopiter
-
-* 1000 Newton iterations a gmin or source step (100 by default) and 500 a DC sweep point (50): with the
-* detector, the level shifters and the power-down switches on the top level, some steps of the stepping
-* need more than 100, and mismatch samples at the cold corners were left without an operating point
-.option itl1=1000 itl2=500
+* Newton from the initial guess does not converge on the whole amplifier in ngspice's 100 iterations,
+* and with gmin stepping straight away (noopiter) about one mismatch run in a hundred at the cold
+* corners had no operating point since the detector joined the top level, whatever the stepping's
+* iteration limit; 300 iterations for the first try and for each gmin or source step, and 500 for a
+* DC sweep point, converge in every run that failed, for about 2 s more an operating point
+.option itl1=300 itl2=500
 
 vcm cm 0 {vdd-0.25+vcm_offset}
 ep tp cm dp 0 0.5

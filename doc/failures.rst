@@ -167,4 +167,11 @@ The CI run of the detector's design (bash .ci/run in a fresh clone) lost the noi
 Operating points lost to the iteration limit
 --------------------------------------------
 
-After the KLU option was removed, three of the runs that had no operating point in that CI run still had none: offset sample 44 at ss_cold_rlow and window sample 9 at ss_cold_rlow with the input 50 mV low (gmin stepping, source stepping and the transient operating point failed, "trouble with node iref"), and the swing bench at ss with rsil wcs, 0 C and 1.08 V. The first two converge once a gmin or source step may take 1000 Newton iterations instead of ngspice's 100 (benches/source.inc now sets itl1=1000 and itl2=500), with an offset of 0.146 mV and a gain of 33.08 dB. More stepping (gminsteps=100, or srcsteps=100) did not help. The swing bench still failed with the larger limits, because the detector's own offset loop was closed in its DC sweep, and its integrator chased the limited DC that the open main loop leaves at o4. The bench now holds that loop as it holds the main one, which is what a run of equal bits does, and the failing point gives 507 mV (runs of the saved decks of that CI run with only these changes, schematic of the detector).
+After the KLU option was removed, runs at the cold corners still had no operating point in about one mismatch sample in a hundred (gmin stepping, source stepping and the transient operating point failed, "trouble with node iref"). The benches had started with gmin stepping (noopiter) and ngspice's 100 Newton iterations. Runs of the saved decks of the failing samples, schematic of the detector:
+
+- 1000 iterations a gmin or source step recovered offset sample 44 at ss_cold_rlow and window sample 9 at ss_cold_rlow with the input 50 mV low (0.146 mV, 33.08 dB). The whole ac and offset benches with that limit (signoff sim, 500 runs) then had no operating point in window sample 1 at ss_cold_rlow and offset sample 30 at ss_cold, which also fail with 100 iterations.
+- More stepping (gminsteps=100, or srcsteps=100, on the first two) and a transient operating point with the supplies ramped in 100 ns steps (optran, on all four) recovered none of them.
+- A first Newton try of 1000 iterations before the stepping recovered all four, but a typical operating point then took 2.4 times as long, because that try never converges.
+- A first try of 300 iterations, with 300 a step and 500 a DC sweep point (benches/source.inc), recovers all four (33.42 dB, -0.173 mV) at about 2 s more an operating point (7.5 s against 5.4 s for the offset bench at tt). The model bench's twenty AC runs keep gmin stepping straight away.
+
+The swing bench still failed with the larger limits, because the detector's own offset loop was closed in its DC sweep, and its integrator chased the limited DC that the open main loop leaves at o4. The bench now holds that loop as it holds the main one, which is what a run of equal bits does, and the failing point gives 507 mV (runs of the saved decks of that CI run with only these changes, schematic of the detector).
