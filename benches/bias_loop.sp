@@ -11,7 +11,7 @@ xcascade inp inn o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n o3p o3n
 xoffset o7p o7n o1p o1n vbn vdd 0 offset_loop
 xbias iref vbn vbf vdd 0 vg gref vgf gfref 0 vdd bias_tree
 xcml o7p o7n outp outn vbn 0 vdd vdd 0 cml_output
-xwires inp inn o1p o1n o4p o4n o7p o7n outp outn o3p o3n o5p o5n o7p o7n o7p o7n 0 wires_route
+xwires inp inn o1p o1n o5p o5n o7p o7n outp outn o3p o3n o5p o5n o7p o7n o7p o7n 0 wires_route
 
 * driver, injection source, junction, sense source, reference gate
 vinjm vg jm dc 0 ac 0

@@ -10,7 +10,7 @@ xcascade inp inn o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n fg2p fg
 xoffset senp senn o1p o1n vbn vdd 0 offset_loop
 xbias iref vbn vbf vdd 0 vg vg vgf vgf 0 vdd bias_tree
 xcml o7p o7n outp outn vbn 0 vdd vdd 0 cml_output
-xwires inp inn o1p o1n o4p o4n o7p o7n outp outn fg2p fg2n fg4p fg4n fg6p fg6n senp senn 0 wires_route
+xwires inp inn o1p o1n o5p o5n o7p o7n outp outn fg2p fg2n fg4p fg4n fg6p fg6n senp senn 0 wires_route
 
 * loop breaks at the feedback gates and the sense inputs
 * the inductor keeps every loop closed at DC, so the operating point is the amplifier's own

@@ -15,34 +15,39 @@ xnconv gb gb sb vss sg13_lv_nmos w=4u l=1u ng=1
 * 12 kOhm, 0.2 V at tt: well above the tails' mismatch, well below their headroom at 1.08 V
 xrconv sb vss vss rsil w=0.5u l=890u
 
-* first stage, gain 2.2
-* the pair is as small as the tap load allows; its offset of up to 30 mV is the servo's to cancel
-xm1a d1n tapp s1a vss sg13_lv_nmos w=4u l=0.13u ng=2
-xm1b d1p tapn s1b vss sg13_lv_nmos w=4u l=0.13u ng=2
-* light degeneration keeps the stage linear over the offset and the highest deassert level
-xrd1 s1a s1b vss rppd w=0.5u l=2.5u
-* 27 uA per side at tt
-xt1a s1a gb t1a vss sg13_lv_nmos w=6.4u l=1u ng=1
-xt1b s1b gb t1b vss sg13_lv_nmos w=6.4u l=1u ng=1
-xrt1a t1a vss vss rppd w=0.5u l=14u
-xrt1b t1b vss vss rppd w=0.5u l=14u
-* 10 kOhm, a 0.34 V drop with the injector's share; rppd, because rsil of this value would add 60 fF
-xrl1a vdd d1n vss rppd w=0.5u l=19u
-xrl1b vdd d1p vss rppd w=0.5u l=19u
+* the tap is stage 5's output, so a gain of 2.8 to the rectifier is enough and both stages run on low loads;
+* each stage's source capacitor puts a zero near 600 MHz over its load pole, which keeps the amplifier
+* flat into the GHz range, so data reaches the rectifier at close to its DC-equivalent size
 
-* second stage, gain 3.2 with the threshold taps' load
-* wider than the first, for gm, because its input is internal
-xm2a prep d1n s2a vss sg13_lv_nmos w=8u l=0.13u ng=4
-xm2b pren d1p s2b vss sg13_lv_nmos w=8u l=0.13u ng=4
-xrd2 s2a s2b vss rppd w=0.5u l=1.9u
-* 34 uA per side at tt
-xt2a s2a gb t2a vss sg13_lv_nmos w=8u l=1u ng=1
-xt2b s2b gb t2b vss sg13_lv_nmos w=8u l=1u ng=1
-xrt2a t2a vss vss rppd w=0.5u l=11.2u
-xrt2b t2b vss vss rppd w=0.5u l=11.2u
-* 14 kOhm, a 0.45 V drop; the output common mode must stay low for the comparator's headroom at 1.08 V
-xrl2a vdd prep vss rppd w=0.5u l=26.7u
-xrl2b vdd pren vss rppd w=0.5u l=26.7u
+* first stage, gain 1.2
+* 6 um against 47 um of gates that stage 5 drives already
+xm1a d1n tapp s1a vss sg13_lv_nmos w=6u l=0.13u ng=2
+xm1b d1p tapn s1b vss sg13_lv_nmos w=6u l=0.13u ng=2
+* degeneration keeps the stage linear over the offset and the highest deassert level
+xrd1 s1a s1b vss rppd w=0.5u l=3u
+xcs1 s1a s1b cap_cmim w=10u l=10u
+* 54 uA per side at tt
+xt1a s1a gb t1a vss sg13_lv_nmos w=12.8u l=1u ng=2
+xt1b s1b gb t1b vss sg13_lv_nmos w=12.8u l=1u ng=2
+xrt1a t1a vss vss rppd w=0.5u l=7u
+xrt1b t1b vss vss rppd w=0.5u l=7u
+* 3.2 kOhm, a 0.22 V drop with the injector's share
+xrl1a vdd d1n vss rppd w=0.5u l=6u
+xrl1b vdd d1p vss rppd w=0.5u l=6u
+
+* second stage, gain 2.3 with the threshold taps' load
+xm2a prep d1n s2a vss sg13_lv_nmos w=10u l=0.13u ng=5
+xm2b pren d1p s2b vss sg13_lv_nmos w=10u l=0.13u ng=5
+xrd2 s2a s2b vss rppd w=0.5u l=1.5u
+xcs2 s2a s2b cap_cmim w=14u l=14u
+* 136 uA per side at tt, so 20 mVpp of data, 0.39 V at the rectifier, steers 40 % of the tails
+xt2a s2a gb t2a vss sg13_lv_nmos w=32u l=1u ng=4
+xt2b s2b gb t2b vss sg13_lv_nmos w=32u l=1u ng=4
+xrt2a t2a vss vss rppd w=0.5u l=2.8u
+xrt2b t2b vss vss rppd w=0.5u l=2.8u
+* 3.6 kOhm, a 0.48 V drop; the output common mode must stay low for the comparator's headroom at 1.08 V
+xrl2a vdd prep vss rppd w=0.5u l=6.7u
+xrl2b vdd pren vss rppd w=0.5u l=6.7u
 
 * offset servo
 * transmission gates open the sense path in power-down, so the filter keeps its charge
@@ -50,8 +55,8 @@ xsnp senp pdb hp vss sg13_lv_nmos w=1u l=0.13u ng=1
 xspp senp pd hp vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xsnn senn pdb hn vss sg13_lv_nmos w=1u l=0.13u ng=1
 xspn senn pd hn vdd sg13_lv_pmos w=1u l=0.13u ng=1
-* 2 MOhm per side with 6.5 pF across, a 6 kHz pole; with an estimated loop gain of 60 the servo's
-* corner sits near 0.4 MHz, where 72 equal bits droop by about 7 %
+* 2 MOhm per side with 6.5 pF across, a 6 kHz pole; with a DC loop gain of 5.7 at tt the servo's
+* corner sits near 40 kHz, where 72 equal bits droop by less than 1 %
 xrfp hp fp vss rhigh w=0.5u l=735u
 xrfn hn fn vss rhigh w=0.5u l=735u
 xcf fp fn cap_cmim w=66u l=66u
@@ -63,10 +68,10 @@ xtas sa vbn vss vss sg13_lv_nmos w=5.12u l=0.5u ng=1
 * 75 kOhm, gain near 8 ahead of the injector
 xrasa vdd an vss rhigh w=0.5u l=27.6u
 xrasb vdd ap vss rhigh w=0.5u l=27.6u
-* the injector's 16 uA across the 10 kOhm loads covers 70 mV at the tap, the o4 offset and the first pair's
-xin1 d1p ap si vss sg13_lv_nmos w=4u l=1u ng=1
-xin2 d1n an si vss sg13_lv_nmos w=4u l=1u ng=1
-xtin si vbn vss vss sg13_lv_nmos w=10.24u l=0.5u ng=1
+* the injector's 24 uA across the 3.2 kOhm loads covers 64 mV at the tap, the o5 offset and the first pair's
+xin1 d1p ap si vss sg13_lv_nmos w=6u l=1u ng=1
+xin2 d1n an si vss sg13_lv_nmos w=6u l=1u ng=1
+xtin si vbn vss vss sg13_lv_nmos w=15.36u l=0.5u ng=1
 
 * threshold taps
 * each replica input is the midpoint of prep and pren through two equal resistors, shifted up (thp) or
