@@ -13,7 +13,7 @@ vgmp gmp o1p 0
 vgmn gmn o1n 0
 xbias iref vbn vbf vdd 0 vg vg vgf vgf 0 vdd bias_tree
 xcml o7p o7n outp outn vbn 0 vdd vdd 0 cml_output
-xwires inp inn o1p o1n o4p o4n o7p o7n outp outn fg2p fg2n fg4p fg4n fg6p fg6n senp senn 0 wires_route
+xwires inp inn o1p o1n o5p o5n o7p o7n outp outn fg2p fg2n fg4p fg4n fg6p fg6n senp senn 0 wires_route
 
 * offset loop: closed while v(sensing) is 1, else both sense inputs at the stage 7 common mode
 vsensing sensing 0 dc 1
@@ -49,7 +49,7 @@ let offset_n6 = v(o6p)-v(o6n)
 let offset_n7 = v(o7p)-v(o7n)
 let offset_out = v(outp)-v(outn)
 print offset_n1 offset_n2 offset_n3 offset_n4 offset_n5 offset_n6 offset_n7 offset_out
-let tap_cm = (v(o4p)+v(o4n))/2
+let tap_cm = (v(o5p)+v(o5n))/2
 print tap_cm
 
 * every stage switched fully by 0.4 V at the input, both ways, every loop open and balanced

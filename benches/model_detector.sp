@@ -1,7 +1,7 @@
 Fustap model: loss-of-signal detector block run, its trip at the tap for each level
 .include benches/supply.inc
 
-* the detector alone on the bias tree, its tap at stage 4's common mode from the dc block run
+* the detector alone on the bias tree, its tap at stage 5's common mode from the dc block run
 * and a DC difference on it; its own loop follows its amplifier until hold is set
 xbias iref vbn vbf vdd 0 vg vg vgf vgf 0 vdd bias_tree
 vcm tcm 0 {tap_cm}

@@ -10,6 +10,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from fustap.prbs import PERIOD_BITS, UI, prbs7
+
 SOURCE_OHMS = 50.0
 GAIN_FREQUENCY = 100e6
 GRID_POINTS_PER_DECADE = 200
@@ -245,7 +247,15 @@ def residual_offset(parameters):
 
 # loss-of-signal detector
 
-TAP_STAGE = 3   # the detector senses stage 4's output
+TAP_STAGE = 4   # the detector senses stage 5's output
+SAMPLES_PER_BIT = 256
+
+
+@dataclass(frozen=True)
+class DetectorAmplifier:
+    gain: float        # DC, tap to the rectifier's inputs
+    poles: tuple = ()  # Hz
+    zeros: tuple = ()  # Hz, left half plane
 
 
 def tap_gain(parameters, s, tap=TAP_STAGE):
@@ -273,6 +283,37 @@ def assert_level_mvpp(parameters, trip_at_tap, tap=TAP_STAGE):
     if not trip_at_tap > 0:
         raise ValueError(f"trip voltage of {trip_at_tap:.4g} V at the tap is not positive")
     return 2e3 * trip_at_tap / abs(complex(tap_gain(parameters, 0.0, tap)))
+
+
+def detector_gain(amplifier, s):
+    gain = amplifier.gain + 0.0 * s
+    for zero in amplifier.zeros:
+        gain = gain * (1 + s / (2 * math.pi * zero))
+    for pole in amplifier.poles:
+        gain = gain / (1 + s / (2 * math.pi * pole))
+    return gain
+
+
+def data_reading(parameters, amplifier, bits=None, tap=TAP_STAGE, bit_time=UI):
+    """Mean magnitude at the rectifier of periodic NRZ data over that of a DC difference of the same size.
+
+    The rectifier's common source follows the larger input and its filter averages it, so a difference
+    that passes through zero at every transition reads as its mean magnitude. The source to the tap and
+    the detector's amplifier shape the pattern (PRBS7 unless bits are given) in steady state.
+    """
+    if bits is None:
+        bits = prbs7(PERIOD_BITS)
+    levels = np.repeat(2.0 * np.asarray(bits, dtype=float) - 1.0, SAMPLES_PER_BIT)
+    frequency = np.fft.rfftfreq(len(levels), bit_time / SAMPLES_PER_BIT)
+    s = 2j * math.pi * frequency
+    path = tap_gain(parameters, s, tap) * detector_gain(amplifier, s)
+    shaped = np.fft.irfft(np.fft.rfft(levels) * path / path[0], len(levels))
+    return float(np.mean(np.abs(shaped)))
+
+
+def data_assert_level_mvpp(parameters, amplifier, trip_at_tap, tap=TAP_STAGE):
+    """Input level (mVpp differential) of NRZ data at which the detector trips, with its data reading."""
+    return assert_level_mvpp(parameters, trip_at_tap, tap) / data_reading(parameters, amplifier, tap=tap)
 
 
 # large signal

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from fustap import model
-from fustap.model import FeedbackPair, OffsetLoop, Parameters, Stage
+from fustap.model import DetectorAmplifier, FeedbackPair, OffsetLoop, Parameters, Stage
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -257,3 +257,34 @@ def test_assert_level_is_twice_the_input_for_the_trip():
     for bad in (0.0, -0.06, math.nan):
         with pytest.raises(ValueError, match="not positive"):
             model.assert_level_mvpp(parameters, bad, tap=2)
+
+
+def flat_tap():
+    # poles at 1 PHz, so only the detector's amplifier shapes the data; the tap is 30 times the input
+    fast = lambda gain: Stage(gm=gain * G, g=G, c=G / (2 * math.pi * 1e15))
+    return chain(fast(2.0), fast(3.0), fast(1.0), fast(5.0), fast(1.0))
+
+
+def test_data_reads_as_dc_through_a_flat_path():
+    assert model.data_reading(flat_tap(), DetectorAmplifier(gain=3.0)) == pytest.approx(1.0, abs=1e-6)
+    cancelled = DetectorAmplifier(gain=3.0, poles=(1e9,), zeros=(1e9,))
+    assert model.data_reading(flat_tap(), cancelled) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_data_reading_of_alternating_bits_through_one_pole():
+    # steady state of 1010: each bit starts at -a, a = tanh(T / 2 tau), and crosses zero at tau ln(1 + a)
+    pole = 1e9
+    tau, bit = 1 / (2 * math.pi * pole), model.UI
+    peak = math.tanh(bit / (2 * tau))
+    area = bit - tau * (1 + peak) * (1 - math.exp(-bit / tau)) + 2 * tau * (peak - math.log(1 + peak))
+    amplifier = DetectorAmplifier(gain=3.0, poles=(pole,))
+    reading = model.data_reading(flat_tap(), amplifier, bits=[1, 0] * 8)
+    assert reading == pytest.approx(area / bit, rel=2e-3)
+
+
+def test_data_assert_level_is_the_dc_level_over_the_reading():
+    amplifier = DetectorAmplifier(gain=3.0, poles=(0.5e9,))
+    reading = model.data_reading(flat_tap(), amplifier)
+    assert 0.3 < reading < 0.9
+    level = model.data_assert_level_mvpp(flat_tap(), amplifier, 0.06, tap=3)
+    assert level == pytest.approx(4.0 / reading)

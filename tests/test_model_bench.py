@@ -191,9 +191,9 @@ def test_compose_with_parameters(tmp_path):
 
 
 def tap_of_120():
-    # stages of 2, 5, 3 and 4 with no pair: stage 4's output, the tap, is 120 times the input
+    # stages of 2, 5, 3, 4 and 1 with no pair: stage 5's output, the tap, is 120 times the input
     stage = lambda gain: Stage(gm=gain * 1e-3, g=1e-3, c=1e-15)
-    return Parameters(stages=(stage(2.0), stage(5.0), stage(3.0), stage(4.0)), output=stage(1.0))
+    return Parameters(stages=(stage(2.0), stage(5.0), stage(3.0), stage(4.0), stage(1.0)), output=stage(1.0))
 
 
 def levels_and_trips(measured):
