@@ -404,6 +404,6 @@ One reviewer read the plan's sections on margin and on the loss-of-signal detect
    * - 55
      - The detector's amplifier ahead of the rectifier falls from a gain of 7.3 at 10 MHz to 1.4 at 1 GHz, so 2.5 Gb/s data reads smaller than its DC-equivalent, and a 20 mVpp PRBS7 does not deassert the 7 and 10 mVpp settings.
      - serious
-     - None yet. A wider amplifier or a tap further down the cascade is needed; a trial with quartered loads was not kept (design failures, Detector response to data).
-     - los_data_levels at tt, every setting: not met at 7 and 10 mVpp, pending
+     - The detector taps o5, where the signal is 2.6 times larger, and its two stages run on low loads with a capacitor across each degeneration resistor, so the gain from the input to the rectifier holds within 3 dB up to 1.8 GHz (design failures, Detector response to data).
+     - los_data_levels at tt, every setting: the comparator stays high, the 10 mVpp setting deasserting after 25.9 ns; los_sine at tt, run once: 13.4 / 6.0 mVpp, because a sine reads at its mean magnitude
 

@@ -17,7 +17,7 @@ The gain comes from a cascade of seven resistively loaded NMOS differential pair
 
 doc/datasheet.rst is the reference manual: ports, the reference current and its law, operating conditions, the results per corner from the sign-off run, the behavioural model and its PRBS15 eyes, the layouts and what was not checked.
 
-A loss-of-signal detector senses stage 4's output, and its logic (rtl/los_logic.sv) raises los when the input falls below a selectable level (3, 5, 7 or 10 mVpp), mutes the output while los is high if squelch is set, and powers the lane down on pd. The detector and the level shifters between the logic's supply (dvdd) and vdd are transistor blocks, and the logic goes through OpenROAD-flow-scripts on ihp-sg13g2.
+A loss-of-signal detector senses stage 5's output, and its logic (rtl/los_logic.sv) raises los when the input falls below a selectable level (3, 5, 7 or 10 mVpp), mutes the output while los is high if squelch is set, and powers the lane down on pd. The detector and the level shifters between the logic's supply (dvdd) and vdd are transistor blocks, and the logic goes through OpenROAD-flow-scripts on ihp-sg13g2.
 
 ## Blocks
 
@@ -29,7 +29,7 @@ Each block is one flat subcircuit in its own file, with the reason for each size
 | circuits/offset_loop.sp | offset_loop | 1 MOhm rhigh per side with a 3.3 pF floating cap_cmim, lightly degenerated 32 um Gm pair with two tails |
 | circuits/bias_tree.sp | bias_tree | main reference of seven tail fingers under a replica input device, one finger under rppd between the pin and the gates, the feedback reference held at a replica tail node by a small amplifier, the squared rsil to rppd law, rppd and cap_cmim filters on vbn and vbf |
 | circuits/cml_output.sp | cml_output | 28 um NMOS pair with 391 ohm rsil loads and a tail of 25 fingers, cross-coupled neutralisation, squelch devices |
-| circuits/los_detector.sp | los_detector | two gain stages on o4 with an offset loop of their own, full-wave rectifier against a replica carrying the threshold, threshold bank with level and hysteresis switches, comparator |
+| circuits/los_detector.sp | los_detector | two gain stages on o5 with an offset loop of their own, full-wave rectifier against a replica carrying the threshold, threshold bank with level and hysteresis switches, comparator |
 | circuits/los_interface.sp | los_interface | level shifters from dvdd to vdd (pd, squelch, three level lines) and from vdd to dvdd (the comparator) |
 | circuits/sense_hold.sp | sense_hold | pmos switches between o7 and the offset loop's filter, open in power-down |
 | circuits/fustap.sp | fustap, fustap_core | wiring of the blocks and the estimated loads of the routes between them |
