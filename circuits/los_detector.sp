@@ -16,8 +16,8 @@ xnconv gb gb sb vss sg13_lv_nmos w=4u l=1u ng=1
 xrconv sb vss vss rsil w=0.5u l=890u
 
 * the tap is stage 5's output, so a gain of 2.8 to the rectifier is enough and both stages run on low loads;
-* each stage's source capacitor puts a zero near 600 MHz over its load pole, which keeps the amplifier
-* flat into the GHz range, so data reaches the rectifier at close to its DC-equivalent size
+* each stage's source capacitor puts a zero near 400 MHz under its load pole, and the 2 dB of lift near
+* 1 GHz that this leaves brings data to the rectifier at close to its DC-equivalent size at ff_cold too
 
 * first stage, gain 1.2
 * 6 um against 47 um of gates that stage 5 drives already
@@ -25,7 +25,7 @@ xm1a d1n tapp s1a vss sg13_lv_nmos w=6u l=0.13u ng=2
 xm1b d1p tapn s1b vss sg13_lv_nmos w=6u l=0.13u ng=2
 * degeneration keeps the stage linear over the offset and the highest deassert level
 xrd1 s1a s1b vss rppd w=0.5u l=3u
-xcs1 s1a s1b cap_cmim w=10u l=10u
+xcs1 s1a s1b cap_cmim w=12u l=12u
 * 54 uA per side at tt
 xt1a s1a gb t1a vss sg13_lv_nmos w=12.8u l=1u ng=2
 xt1b s1b gb t1b vss sg13_lv_nmos w=12.8u l=1u ng=2
@@ -39,7 +39,7 @@ xrl1b vdd d1p vss rppd w=0.5u l=6u
 xm2a prep d1n s2a vss sg13_lv_nmos w=10u l=0.13u ng=5
 xm2b pren d1p s2b vss sg13_lv_nmos w=10u l=0.13u ng=5
 xrd2 s2a s2b vss rppd w=0.5u l=1.5u
-xcs2 s2a s2b cap_cmim w=14u l=14u
+xcs2 s2a s2b cap_cmim w=17u l=17u
 * 136 uA per side at tt, so 20 mVpp of data, 0.39 V at the rectifier, steers 40 % of the tails
 xt2a s2a gb t2a vss sg13_lv_nmos w=32u l=1u ng=4
 xt2b s2b gb t2b vss sg13_lv_nmos w=32u l=1u ng=4
