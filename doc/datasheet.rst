@@ -3,7 +3,7 @@ Fustap datasheet
 
 Fustap is an inductorless limiting amplifier for the optical receiver lanes of a many-core processor, built at transistor level on IHP SG13G2 (sg13_lv MOS, rsil and rppd resistors, cap_cmim capacitors). It takes the differential output of a transimpedance stage, tens of millivolts at 2.5 Gb/s, and drives a CML swing of about 600 mV differential into the next stage's input of 40 fF per side. It has at least 30 dB of differential gain over at least 1.8 GHz at every corner with its core drawn and extracted, without a spiral coil, so a lane leaves its neighbours free of magnetic coupling.
 
-A loss-of-signal detector on the output of stage 4 tells the host when the lane has no signal. Its logic filters the detector, mutes the output while the lane is dark (squelch) and powers the lane down on request.
+A loss-of-signal detector on the output of stage 5 tells the host when the lane has no signal. Its logic filters the detector, mutes the output while the lane is dark (squelch) and powers the lane down on request.
 
 Architecture
 ------------
@@ -44,7 +44,7 @@ Every tail is a multiple of one 16 um by 0.5 um finger. The reference current fo
      - 28 um pair, 391 ohm rsil loads, a tail of 25 fingers, cross-coupled 2.9 um cap_cmim neutralisation, squelch devices
    * - Loss-of-signal detector
      - los_detector
-     - two rppd-loaded gain stages on o4 with an offset loop of their own, a full-wave rectifier (source-coupled pair) against a replica fed with the threshold, a threshold bank of 1 um fingers with level and hysteresis switches, a comparator with CMOS output
+     - two rppd-loaded gain stages with source capacitors on o5 and an offset loop of their own, a full-wave rectifier (source-coupled pair) against a replica fed with the threshold, a threshold bank of 1 um fingers with level and hysteresis switches, a comparator with CMOS output
    * - Level shifters
      - los_interface
      - five cross-coupled shifters from dvdd to vdd (pd, squelch, three level lines) and one from vdd to dvdd (the comparator)
@@ -164,11 +164,11 @@ Supply ripple reaches the output at up to 0.97 V/V in common mode. Mismatch unba
 Loss-of-signal detector, squelch and power-down
 -----------------------------------------------
 
-The detector senses stage 4's output (o4) through 3.5 fF per side of device capacitance and a 1 fF route estimate. Two gain stages with rppd loads (a gain of 7.3 at tt) bring the signal to the rectifier, and a loop of their own (2 MOhm of rhigh per side, 6.5 pF across, a gain stage and an injector pair on the first stage's loads) nulls their offset and the offset left at o4. The rectifier is a source-coupled pair whose common source follows the larger input. A replica pair carries the threshold, a current from a bank of identical 1 um fingers across four resistors from the amplifier's common mode, so the replica sees the main pair's common mode. The level select switches 12, 20, 28 or 40 quanta of the bank (3, 5, 7 and 10 mVpp), and while the comparator reads loss 7, 5, 5 or 7 more, about 4 dB, which sets the deassert level. A pmos-input comparator with a CMOS output compares the two common sources, and los_interface carries its output to dvdd.
+The detector senses stage 5's output (o5), 12.1 times the input at tt, through a 6 um pair and a 1 fF route estimate per side. Two gain stages with rppd loads of 3.2 kOhm and 3.6 kOhm (a gain of 2.8 at tt) bring the signal to the rectifier. A capacitor across each stage's degeneration resistor puts a zero near 400 MHz, which lifts the gain by 2 dB near 1 GHz and holds the gain from the input to the rectifier within 3 dB up to 1.9 GHz, so data reaches the rectifier close to its DC-equivalent size. A loop of their own (2 MOhm of rhigh per side, 6.5 pF across, a gain stage and an injector pair on the first stage's loads) nulls their offset and the offset left at o5. The rectifier is a source-coupled pair whose common source follows the larger input. A replica pair carries the threshold, a current from a bank of identical 1 um fingers across four resistors from the amplifier's common mode, so the replica sees the main pair's common mode. The level select switches 12, 20, 28 or 40 quanta of the bank (3, 5, 7 and 10 mVpp), and while the comparator reads loss 7, 5, 5 or 7 more, about 4 dB, which sets the deassert level. A pmos-input comparator with a CMOS output compares the two common sources, and los_interface carries its output to dvdd.
 
 The assert and deassert levels come from a DC sweep of a DC-equivalent differential input, with the offset loop and the detector's own loop held at their no-input operating point through fustap_core's sense ports and the hysteresis held through the dloss and dhys ports (los_levels bench). Each trip is the mean of the two input signs and is resolved to about 0.3 dB.
 
-.. list-table:: Levels from the DC-equivalent sweep, sign-off run, mVpp at the input
+.. list-table:: Levels from the DC-equivalent sweep (los_levels), mVpp at the input
    :header-rows: 1
    :widths: 20 16 16 16 16 16
 
@@ -179,27 +179,27 @@ The assert and deassert levels come from a DC sweep of a DC-equivalent different
      - ss_cold_rlow
      - ff_cold
    * - 3 mVpp, assert / deassert
-     - 2.81 / 4.61
-     - 2.97 / 5.17
-     - 2.62 / 4.27
-     - 2.48 / 4.27
-     - 2.62 / 4.59
+     - 2.72 / 4.61
+     - 2.59 / 4.39
+     - 2.59 / 4.16
+     - 2.59 / 4.16
+     - 2.81 / 4.84
    * - 10 mVpp, assert / deassert
      - 9.38 / 14.6
-     - 10.8 / 15.3
-     - 8.75 / 12.3
-     - 8.75 / 12.8
-     - 9.75 / 14.8
+     - 9.38 / 13.9
+     - 8.63 / 12.4
+     - 8.63 / 13.1
+     - 10.1 / 16.1
 
-At the five corners the assert level lies within 1.29 dB of its setting and the hysteresis between 3.0 dB and 5.0 dB, and with iref at 0.95 and 1.05 of its law (ss_hot, ss_cold_rlow) within 1.40 dB. With no input the comparator reads loss at every setting and both hysteresis states. The model predicts the assert levels from the detector's own block run (its trip at the tap) and the model's gain to o4, within 7.9 % of the transistors at every corner (model_assert_level).
+At the five corners the assert level lies within 1.29 dB of its setting and the hysteresis between 3.1 dB and 4.7 dB, and with iref at 0.95 and 1.05 of its law (ss_hot, ss_cold_rlow) within 2.08 dB. With no input the comparator reads loss at every setting and both hysteresis states. The model predicts the assert levels from the detector's own block run (its trip at the tap) and the model's gain to o4, within 7.9 % of the transistors at every corner (model_assert_level).
 
 Over 20 mismatch samples at ss_cold_rlow the 3 mVpp setting misses. Its assert level spreads from 0.8 mVpp to 3.5 mVpp, and in 2 of 20 samples the comparator reads signal with no input at the assert threshold, so los would not assert. The 5, 7 and 10 mVpp settings hold within 3 dB in every sample. The rows stand in signoff/pending (design failures, Lowest detector level over mismatch).
 
-The DC-equivalent levels hold for slow inputs only. The detector's amplifier falls from a gain of 7.3 at 10 MHz to 1.4 at 1 GHz, so data at 2.5 Gb/s reaches the rectifier smaller than its DC equivalent. A 20 mVpp PRBS7 with a run of 72 equal digits deasserts the 3 and 5 mVpp settings within 10 ns and 16 ns at tt and keeps the comparator high through the run at every corner (3 mVpp setting), but it does not deassert the 7 and 10 mVpp settings outside the run (los_run bench). A stepped 100 MHz sine at the 5 mVpp setting deasserts at 15.0 mVpp and asserts at 7.5 mVpp at tt (``make los_sine``, run once), against 8.1 mVpp and 5.1 mVpp from the DC sweep. These settings are not usable for 2.5 Gb/s data until the amplifier is rebuilt (pending, los_data_levels).
+The rectifier reads the mean magnitude of its input, so the DC-equivalent levels hold for data whose edges are short against a bit. The gain from the input to the rectifier stays within 3 dB up to 1.9 GHz at tt (los_ac bench), and 20 mVpp PRBS7 at 2.5 Gb/s reaches the rectifier with a mean magnitude of 0.87 of its DC equivalent at ff_cold, the corner with the highest deassert levels. With a run of 72 equal digits in the pattern it deasserts the 3, 5, 7 and 10 mVpp settings after 8.0, 9.9, 12.8 and 20.8 ns at tt and keeps the comparator high through the run (los_run bench). The 10 mVpp setting does the same at the other four corners, within 27 ns. A sine spends more of its period near zero, so it reads low. A stepped 100 MHz sine at the 5 mVpp setting deasserts at 13.4 mVpp and asserts at 6.0 mVpp at tt (``make los_sine``, run once), against 7.7 mVpp and 5.1 mVpp from the DC sweep. Its mean magnitude is 2/pi of its peak, 3.9 dB, and the 1 dB steps of the sine add the rest.
 
 Squelch lifts the common source of the output pair to vdd through a 16 um pmos, so the pair is off whatever o7 does, and six tail units hold outn low, about 54 mV to 75 mV of static differential level. Cross-coupled 2.9 um cap_cmim capacitors cancel the pair's gate-drain overlap, which would otherwise carry o7 into the muted output (59 mVpp at ss_hot). With 0.9 of each assert level and the top of the hysteresis band (20 mVpp) at the input, the muted output moves by at most 5.1 mVpp (ss_hot) and 0.31 mVpp (ff_cold).
 
-In power-down the bias tree pulls vg, vbn, vgf and vbf to vss, opens its divider and its amplifier's bias, and the host gates iref, which leaves the pin at 0 V through the rppd of the level shift. The sense switches of both offset loops open, so their filters keep the offsets they held. The current from vdd and the iref pin is 3.9 uA at tt (4.7 uA at ff_cold), and the level shifters draw under 1 nA from dvdd; the logic's dvdd leakage is not reported by the flow. From pd falling, the first 100 error-free bits of 20 mVpp PRBS7 start after 39 ns at tt and 51 ns at ss_hot (pd_wake bench). On a dark input the comparator stays low from 480 ns to 1 us after pd falls at every corner, but not in 3 of 20 mismatch samples at ss_cold_rlow (pending, with the 3 mVpp setting).
+In power-down the bias tree pulls vg, vbn, vgf and vbf to vss, opens its divider and its amplifier's bias, and the host gates iref, which leaves the pin at 0 V through the rppd of the level shift. The sense switches of both offset loops open, so their filters keep the offsets they held. The current from vdd and the iref pin is 4.0 uA at tt (5.2 uA at ff_cold), and the level shifters draw under 1 nA from dvdd; the logic's dvdd leakage is not reported by the flow. From pd falling, the first 100 error-free bits of 20 mVpp PRBS7 start after 39 ns at tt and 51 ns at ss_hot (pd_wake bench). On a dark input the comparator stays low from 480 ns to 1 us after pd falls at every corner, but not in 3 of 20 mismatch samples at ss_cold_rlow (pending, with the 3 mVpp setting).
 
 Logic
 ~~~~~

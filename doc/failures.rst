@@ -149,13 +149,14 @@ Detector response to data
 
 The levels come from a DC-equivalent sweep, which assumes that the rectifier reads data of amplitude V as it reads a DC difference V. The detector's first amplifier, two stages on o4 with rppd loads of 10 kOhm and 14 kOhm, had its gain down from 7.3 at 10 MHz to 3.7 at 300 MHz and 1.4 at 1 GHz at tt (an AC run of the whole amplifier from o4 to the rectifier's inputs), so a 20 mVpp PRBS7 reached the rectifier well below its DC-equivalent size. In los_run at tt the 3 and 5 mVpp settings deasserted on it within 10 ns and 16 ns, and the 7 and 10 mVpp settings (DC-equivalent deassert 10.8 mVpp and 14.6 mVpp) only during the pattern's run of 72 equal bits. A stepped 100 MHz sine at the 5 mVpp setting deasserted at 15.0 mVpp and asserted at 7.5 mVpp, against 8.1 mVpp and 5.1 mVpp from the DC sweep (los_sine bench, run once at tt). A trial that quartered the second stage's load and doubled the first stage's current (and a cap on the rectifier's common source) moved the settings' data response by little, because the first stage, held to 4 um devices by the tap's 5 fF, then set a pole near 500 MHz.
 
-The detector now taps stage 5's output (o5), 12.1 times the input at tt against 4.6 at o4, so a gain of 2.8 from the tap to the rectifier keeps the rectifier's signal, the replica and the threshold bank as they were, and both gain stages can run on low loads. The attempts below were transient runs of the los_run deck at tt with the detector's sizes as deck parameters, and AC runs of the same netlist from the input through o5 to the rectifier's inputs (schematic detector, extracted cascade and offset loop). They name the 10 mVpp setting unless they say otherwise.
+The detector now taps stage 5's output (o5), 12.1 times the input at tt against 4.6 at o4, so a gain of 2.8 from the tap to the rectifier keeps the rectifier's signal, the replica and the threshold bank as they were, and both gain stages can run on low loads. The attempts below were transient runs of the los_run deck at tt, and at ff_cold where named, with the detector's sizes as deck parameters, and AC runs of the same netlist from the input through o5 to the rectifier's inputs (schematic detector, extracted cascade and offset loop). They name the 10 mVpp setting unless they say otherwise.
 
 #. Stages of gain 1.2 and 2.3 on rppd loads of 3.2 kOhm and 3.6 kOhm, at twice and four times the former stages' currents: the tap-to-rectifier gain was 2.79 at 10 MHz and 1.80 at 1 GHz, and the gain from the input to the rectifier fell by 3 dB at 0.79 GHz. The 7 mVpp setting deasserted after 19 ns, but the 10 mVpp setting only in the run (56 ns). The pattern's peaks reached 0.37 V at the rectifier's inputs against 0.385 V in the run, but their mean magnitude was 0.225 V. The rectifier's common source follows the larger input down into every transition and its filter averages it, so the rectifier reads the mean magnitude, and slow edges cost more than the lost peak.
 #. A capacitor on the rectifier's common source and the same on the replica's (100 fF, then 1 pF), so that the common source holds the peaks across transitions: the comparator's input moved by 5 mV of the 14 mV it lacked, and the 10 mVpp setting still deasserted only in the run. In weak inversion a held common source settles where the pair's mean current meets its tail current, which on the run's waveform lies about 0.1 V (differential) below the pattern's peaks.
-#. A cap_cmim across each stage's degeneration resistor (150 fF and 290 fF), which puts a zero near 600 MHz over each stage's load pole: tap to rectifier 2.79 at 10 MHz, 3.09 at 1 GHz and 2.16 at 2 GHz, input to rectifier within 3 dB up to 1.81 GHz (los_ac bench, tt). The 10 mVpp setting deasserts after 26 ns and the comparator stays high through the run, with a mean magnitude of 0.31 V at the rectifier's inputs. The 1 pF hold capacitors of the second attempt added nothing here and were left out.
+#. A cap_cmim across each stage's degeneration resistor (150 fF and 290 fF), which puts a zero near 600 MHz over each stage's load pole: tap to rectifier 2.79 at 10 MHz, 3.09 at 1 GHz and 2.16 at 2 GHz, input to rectifier within 3 dB up to 1.81 GHz (los_ac bench, tt). The 10 mVpp setting deasserted after 26 ns and the comparator stayed high through the run, with a mean magnitude of 0.31 V at the rectifier's inputs. The 1 pF hold capacitors of the second attempt added nothing here and were left out. At ff_cold, where the cascade's gain is 1.1 dB below tt's and the setting's DC-equivalent deassert level is 16.1 mVpp, the 10 mVpp setting deasserted only in the run (52 ns, los_run).
+#. Source capacitors of 220 fF and 440 fF, zeros near 400 MHz: tap to rectifier 2.79 at 10 MHz, 3.20 at 300 MHz, 3.50 at 1 GHz and 2.30 at 2 GHz, input to rectifier within 3 dB up to 1.91 GHz (los_ac bench, tt). At ff_cold the mean magnitude at the rectifier's inputs was 0.87 of the run's level and the 10 mVpp setting deasserts after 27 ns. With 290 fF and 600 fF it deasserted after 20 ns, but the gain at 300 MHz was 2.2 dB above DC, so data with long runs and short ones would read differently.
 
-The third attempt is the design. Its data response, its levels and the amplifier's own rows are in the table, all from the fustap configuration on the schematic detector.
+The fourth attempt is the design. The capacitors change no DC figure, so the level runs of the third attempt stand for it. Its data response, its levels and the amplifier's own rows are in the table, all from the fustap configuration on the schematic detector.
 
 .. list-table:: Detector with the o5 tap and source capacitors
    :header-rows: 1
@@ -166,32 +167,47 @@ The third attempt is the design. Its data response, its levels and the amplifier
      - Result
    * - los_run, 3 / 5 / 7 / 10 mVpp
      - tt
-     - deasserts after 8.2 / 10.3 / 13.7 / 25.9 ns, run_cmp_least 1.00 at every setting
+     - deasserts after 8.0 / 9.9 / 12.8 / 20.8 ns, run_cmp_least 1.00 at every setting
    * - los_run, 10 mVpp
-     - ss_hot, ss_cold_rlow
-     - deasserts after 24.1 ns and 16.2 ns, run_cmp_least 1.00
+     - ss_hot, ss_cold, ss_cold_rlow, ff_cold
+     - deasserts after 21.6 / 16.7 / 15.0 / 26.9 ns, run_cmp_least 1.00
+   * - los_run, 3 mVpp
+     - ss_hot, ss_cold, ss_cold_rlow, ff_cold
+     - deasserts after 9.4 / 7.8 / 7.1 / 7.3 ns, run_cmp_least 1.00
    * - los_levels, assert / deassert, mVpp
      - tt
      - 2.72 / 4.61, 5.05 / 7.69, 7.09 / 10.76, 9.38 / 14.63; hysteresis 3.63 dB to 4.59 dB
    * - los_levels, worst assert error and hysteresis
      - ss_hot, ss_cold, ss_cold_rlow, ff_cold
      - assert within 1.29 dB of every setting, hysteresis 3.14 dB (ss_cold) to 4.73 dB (ff_cold), comparator low with no input
+   * - los_levels, iref at 0.95 and 1.05 of its law
+     - ss_hot, ss_cold, ss_cold_rlow, ff_cold
+     - assert within 2.08 dB (the 3 mVpp setting at 2.36 mVpp, ss_cold and ss_cold_rlow at 1.05), hysteresis 3.14 dB to 5.46 dB
    * - ac
      - tt
-     - 33.22 dB, 2.013 GHz (1.933 GHz with the routes doubled)
+     - 33.22 dB, 2.010 GHz (1.930 GHz with the routes doubled)
+   * - ac
+     - ss_cold
+     - 34.87 dB, 1.901 GHz (1.833 GHz with iref 5 % low and the common mode 50 mV low, 1.826 GHz with the routes doubled)
    * - eye
      - tt
      - 569 mV
    * - power
      - tt
      - 9.72 mW, 0.32 mW above the former detector
+   * - lane, 5 mVpp setting
+     - tt
+     - los falls 99 ns into the first burst, rises 149 ns after the input stops and falls 65 ns into the second burst; no bit error in 405 bits, muted output 9.7 mVpp
+   * - power_down
+     - all five
+     - 3.95 uA at tt, 5.16 uA at ff_cold and 17.5 uA at ss_hot (16.2 uA with the former detector), comparator low on a dark input after pd falls
    * - los_sine, 5 mVpp setting
      - tt
      - deasserts at 13.4 mVpp, asserts at 6.0 mVpp (DC sweep 7.69 / 5.05), because a sine's mean magnitude is 2/pi of its peak
 
-The detector's own offset loop has a DC loop gain of 5.7 at tt against 12.6 before (operating point with the loop held and its sense input stepped by 1 mV), because the first stage's loads are a third as large. Its corner falls to about 40 kHz. For a given offset at the tap the residual referred to the input is smaller than before, because the tap is 2.6 times larger. The mismatch rows at ss_cold_rlow, los_long_run (the 3 mVpp setting at every corner), the lane bench and the power-down benches were not run on this design.
+The detector's own offset loop has a DC loop gain of 5.7 at tt against 12.6 before (operating point with the loop held and its sense input stepped by 1 mV), because the first stage's loads are a third as large. Its corner falls to about 40 kHz. For a given offset at the tap the residual referred to the input is smaller than before, because the tap is 2.6 times larger. The mismatch rows at ss_cold_rlow, the squelch, pd_wake and wake benches, and the lane bench at the corners other than tt were not run on this design.
 
-The behavioural model takes the detector's amplifier as a gain with poles and zeros and reads data as the mean magnitude at the rectifier of PRBS7 shaped by the source-to-tap response and that amplifier. With the model's parameters at tt it reads 0.46 for the former amplifier (one pole at 0.3 GHz) and 0.95 for the new one (two zeros and four poles fitted to its AC response), against 0.35 and 0.81 at the rectifier's inputs in los_run at tt. The model is linear and reads high by 0.1 to 0.15, so it ranks amplifiers and the transistor run decides.
+The behavioural model takes the detector's amplifier as a gain with poles and zeros and reads data as the mean magnitude at the rectifier of PRBS7 shaped by the source-to-tap response and that amplifier. With the model's parameters at tt it reads 0.46 for the former amplifier (one pole at 0.3 GHz) and 0.95 for the third attempt's (two zeros and four poles fitted to its AC response), against 0.35 and 0.81 at the rectifier's inputs in los_run at tt. The model is linear and reads high by 0.1 to 0.15, so it ranks amplifiers and the transistor run decides.
 
 Operating point with the divider's power-down switch at the bottom
 ------------------------------------------------------------------
