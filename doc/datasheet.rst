@@ -191,7 +191,7 @@ The assert and deassert levels come from a DC sweep of a DC-equivalent different
      - 8.63 / 13.1
      - 10.1 / 16.1
 
-At the five corners the assert level lies within 1.29 dB of its setting and the hysteresis between 3.1 dB and 4.7 dB, and with iref at 0.95 and 1.05 of its law (ss_hot, ss_cold_rlow) within 2.08 dB. With no input the comparator reads loss at every setting and both hysteresis states. The model predicts the assert levels from the detector's own block run (its trip at the tap) and the model's gain to o4, within 7.9 % of the transistors at every corner (model_assert_level).
+At the five corners the assert level lies within 1.29 dB of its setting and the hysteresis between 3.1 dB and 4.7 dB, and with iref at 0.95 and 1.05 of its law (ss_hot, ss_cold_rlow) within 2.08 dB. With no input the comparator reads loss at every setting and both hysteresis states. The model predicts the assert levels from the detector's own block run (its trip at the tap) and the model's gain to o5, within 7.6 % of the transistors at tt, ss_hot and ss_cold_rlow (model_assert_level).
 
 Over 20 mismatch samples at ss_cold_rlow the 3 mVpp setting misses. Its assert level spreads from 0.8 mVpp to 3.5 mVpp, and in 2 of 20 samples the comparator reads signal with no input at the assert threshold, so los would not assert. The 5, 7 and 10 mVpp settings hold within 3 dB in every sample. The rows stand in signoff/pending (design failures, Lowest detector level over mismatch).
 
