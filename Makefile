@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := cascade offset_loop
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 
-.PHONY: all setup eye model prbs15 results crossed crossed_table gds pictures test pytest signoff sweep devices prbs logic flow lane lane_corners los_sine clean
+.PHONY: all setup eye model prbs15 results crossed crossed_table gds pictures test pytest signoff sweep devices prbs logic flow lane lane_corners los_sine los_ac clean
 
 all: eye
 
@@ -120,6 +120,9 @@ lane_corners: build/los_logic.vvp $(GDS)
 # the detector's levels against a stepped 100 MHz sine at tt, once, outside CI
 los_sine: $(GDS)
 	$(SIGNOFF) sim records/fustap.toml los_sine --corner tt --samples 0
+
+los_ac: $(GDS)
+	$(SIGNOFF) sim records/fustap.toml los_ac --corner tt --samples 0
 
 # loss-of-signal logic, its testbenches on the RTL
 logic:
