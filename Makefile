@@ -78,7 +78,7 @@ build/gds/%.gds: layout/%.tcl
 pictures: $(GDS)
 	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/picture.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
-# pytest runs beside the sign-off, which keeps CI under its 30 minutes
+# pytest runs beside the sign-off
 test:
 	$(MAKE) --no-print-directory -j 2 --output-sync=line pytest signoff
 

@@ -227,7 +227,7 @@ rtl/los_logic.sv is 29 flip-flops and one clock gate.
 
 A self-checking Icarus testbench (benches/logic) runs the RTL against a reference model with random and directed stimulus and counts 0 failures in 25,142 checks, and a reset test counts 0 unknown outputs. flow/run.sh takes the logic through OpenROAD-flow-scripts on ihp-sg13g2 (slow and fast Liberty corners, 100 MHz, fixed seed): 131 cells in 2,520 um2 on a 142 um by 146 um die, routed with no DRC violation, worst setup slack 1.58 ns (slow) and worst hold slack 0.09 ns (fast) with a 5 % derate. The routed netlist passes the same testbench. OpenSTA's power estimate at 100 MHz with its default activity is 0.14 mW (slow) to 0.22 mW (fast Liberty corner), above the 0.1 mW that the plan budgets.
 
-The lane bench runs the amplifier, the detector and the logic together through d_cosim (Icarus) on the extracted core at tt: after reset, 20 mVpp PRBS7, then no input, then the pattern again, with squelch high and the 5 mVpp setting. In the CI run los fell 99 ns after the first burst began (inside the reset hold), rose 139 ns after the input stopped and fell 85 ns after it began again; the muted output moved by 9.8 mVpp, and the 355 bits checked outside the loss had no error. The run took 690 CPU seconds. ``make lane_corners`` runs it at every corner into doc/lane_corners.md.
+The lane bench runs the amplifier, the detector and the logic together through d_cosim (Icarus) on the extracted core: after reset, 20 mVpp PRBS7, then no input, then the pattern again, with squelch high and the 5 mVpp setting. CI runs it at tt, and ``make lane_corners`` at the five locked corners into doc/lane_corners.md. In that run los fell 99 ns after the first burst began at every corner (inside the reset hold), rose 139 ns to 159 ns (ss_hot) after the input stopped and fell 65 ns after it began again. The muted output moved by 5.8 mVpp (ff_cold) to 16.2 mVpp (ss_cold), and the 405 to 407 bits checked outside the loss had no error. Each corner took 1,144 to 1,267 CPU seconds with the machine's eight cores shared by 15 runs, and 690 CPU seconds at tt in a CI run of the o4 tap.
 
 Behavioural model
 -----------------
@@ -300,5 +300,5 @@ What was not checked
 - Inputs above 20 mVpp, overload recovery and the lower cutoff's effect on long runs of equal bits were not simulated on transistors.
 - Mismatch is run with 20 samples for the gain and bandwidth at every corner, 50 for the offset at every corner, five for the eye at ss_hot and ss_cold_rlow, five for supply rejection at tt and ss_hot, 20 for the tails' headroom at ss_cold_rlow, and five through the model bench at tt. The noise rows come from .noise, and the devices are silent in transient.
 - Coupling between neighbouring lanes is not part of this IP yet.
-- The detector, the level shifters, the sense switches and the squelch devices are schematic with estimated loads, and the logic's analog side runs through zero-delay bridges. The lane bench ran at tt only, and doc/lane_corners.md was not made.
+- The detector, the level shifters, the sense switches and the squelch devices are schematic with estimated loads, and the logic's analog side runs through zero-delay bridges. The lane bench runs at tt in CI, and at the other corners only through ``make lane_corners``.
 - The detector's noise at the threshold, its levels over the crossings, and the logic's leakage from dvdd were not simulated.
