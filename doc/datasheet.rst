@@ -147,7 +147,7 @@ The mismatch rows run the ac bench in 20 fixed-seed samples at every corner, and
 
 Gain, bandwidth, input capacitance, noise and eye height are also run with the input common mode 50 mV above and below its nominal value. There the worst figures are 31.96 dB (ff_cold), 1.909 GHz (ss_cold), 3.87 nV/rtHz (ss_hot) and 507 mV (ss_cold_rlow), each with the common mode 50 mV low, and 89.6 fF (ff_cold) with it 50 mV high. The input capacitance at 0 C and 100 C at every corner reaches 89.0 fF (ff_cold at 100 C). The offset of 50 samples at every corner reaches -1.23 mV to 1.27 mV (3 sigma). Five mismatch samples at ss_hot and ss_cold_rlow give an eye height of at least 503 mV and jitter of at most 0.065 UI. With every route load between blocks doubled, the bandwidth is at least 1.840 GHz at ss_cold (a stretch row).
 
-A second configuration, signoff/schematic.toml, runs the short benches on the schematic at every crossing of the operating range in CI: ss, tt, ff, sf and fs, each against both rsil and both cap_cmim corners, at 1.08 V and 1.32 V and at 0 C and 100 C, with the input common mode at both ends of its window and at its centre for the tails. Every tail holds at least 8.7 mV above its saturation voltage and 6.8 mV in 20 samples at the corner with the least headroom. The supply power runs from 6.9 mW to 12.2 mW (ff, rsil bcs, 100 C, 1.32 V) and the settled output swing from 498 mV to 715 mV. The bias tree's two loops keep at least 70 degrees of phase margin (double injection at each loop's break). The bias settles to the same point within 5 uV after supply ramps of 100 ns and 10 us from 0 V and after supply sweeps from below and above. After a 100 ns supply ramp with iref following the supply and 20 mVpp PRBS7 at the input, the first run of 100 error-free bits began 2.7 ns (ss_hot) to 45 ns (ff_cold) before the supply reached 90 % on the design before the detector, and 6.7 ns (ss_hot) to 42 ns (ff_cold) before it with the detector (signoff sim of the wake bench at the locked corners, schematic). The wake-up from pd is in the next section.
+A second configuration, signoff/schematic.toml, runs the short benches on the schematic at every crossing of the operating range in CI: ss, tt, ff, sf and fs, each against both rsil and both cap_cmim corners, at 1.08 V and 1.32 V and at 0 C and 100 C, with the input common mode at both ends of its window and at its centre for the tails. Every tail holds at least 8.7 mV above its saturation voltage and 6.8 mV in 20 samples at the corner with the least headroom. The supply power ran from 6.9 mW to 12.2 mW (ff, rsil bcs, 100 C, 1.32 V) before the detector joined, and runs from 7.3 mW to 13.08 mW with the detector at o5, over the 13 mW of power_range at that crossing (pending) and the settled output swing from 498 mV to 715 mV. The bias tree's two loops keep at least 70 degrees of phase margin (double injection at each loop's break). The bias settles to the same point within 5 uV after supply ramps of 100 ns and 10 us from 0 V and after supply sweeps from below and above. After a 100 ns supply ramp with iref following the supply and 20 mVpp PRBS7 at the input, the first run of 100 error-free bits began 2.7 ns (ss_hot) to 45 ns (ff_cold) before the supply reached 90 % on the design before the detector, and 6.7 ns (ss_hot) to 42 ns (ff_cold) before it with the detector (signoff sim of the wake bench at the locked corners, schematic). The wake-up from pd is in the next section.
 
 Supply ripple reaches the output at up to 0.97 V/V in common mode. Mismatch unbalances the two sides, and five samples at tt and at ss_hot carry it to the differential output at up to 0.25 V/V, which is 4.7 uV at the input per mV of ripple between 10 kHz and 1 GHz (psrr bench, supply_ripple, a stretch row). No decoupling is part of the IP.
 

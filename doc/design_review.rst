@@ -360,7 +360,7 @@ After the crossed-corner work one reviewer read the built netlists, benches and 
      - The power over the range was unbounded, with 17.2 mW at ff, 100 C and 1.32 V.
      - minor
      - With case 41.
-     - power_range at every crossing (schematic): 6.9 mW to 12.2 mW (ff, rsil bcs, cap_cmim wcs, 100 C, 1.32 V)
+     - power_range at every crossing (schematic): 6.9 mW to 12.2 mW (ff, rsil bcs, cap_cmim wcs, 100 C, 1.32 V) before the detector; 13.08 mW there with the detector at o5, pending
 
 Review of the loss-of-signal plan
 ---------------------------------

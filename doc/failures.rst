@@ -209,6 +209,8 @@ The detector's own offset loop has a DC loop gain of 5.7 at tt against 12.6 befo
 
 The behavioural model takes the detector's amplifier as a gain with poles and zeros and reads data as the mean magnitude at the rectifier of PRBS7 shaped by the source-to-tap response and that amplifier. With the model's parameters at tt it reads 0.46 for the former amplifier (one pole at 0.3 GHz) and 0.95 for the third attempt's (two zeros and four poles fitted to its AC response), against 0.35 and 0.81 at the rectifier's inputs in los_run at tt. The model is linear and reads high by 0.1 to 0.15, so it ranks amplifiers and the transistor run decides.
 
+The wider stages cost power. In a partial run of ``signoff run signoff/schematic.toml`` (all 100 power runs) the supply power reached 13.08 mW at ff with rsil bcs, 100 C and 1.32 V, over the power_range row's 13 mW, which the former detector met. That row stands in the pending list. The second stage's 136 uA per side follows the PTAT reference and grows most at the fast, hot corner, so a tail that does not rise with temperature there is the next step.
+
 Operating point with the divider's power-down switch at the bottom
 ------------------------------------------------------------------
 
