@@ -193,13 +193,13 @@ The assert and deassert levels come from a DC sweep of a DC-equivalent different
 
 At the five corners the assert level lies within 1.29 dB of its setting and the hysteresis between 3.1 dB and 4.7 dB, and with iref at 0.95 and 1.05 of its law (ss_hot, ss_cold_rlow) within 2.08 dB. With no input the comparator reads loss at every setting and both hysteresis states. The model predicts the assert levels from the detector's own block run (its trip at the tap) and the model's gain to o5, within 7.6 % of the transistors at tt, ss_hot and ss_cold_rlow (model_assert_level).
 
-Over 20 mismatch samples at ss_cold_rlow the 3 mVpp setting misses. Its assert level spreads from 0.8 mVpp to 3.5 mVpp, and in 2 of 20 samples the comparator reads signal with no input at the assert threshold, so los would not assert. The 5, 7 and 10 mVpp settings hold within 3 dB in every sample. The rows stand in signoff/pending (design failures, Lowest detector level over mismatch).
+Over 20 mismatch samples at ss_cold_rlow the 3 mVpp setting misses. Its assert level spreads from 1.0 mVpp to 3.8 mVpp, and in 3 of 20 samples the comparator reads signal with no input at the assert threshold, so los would not assert. The 5 mVpp setting asserts 3.3 dB to 7.7 dB low in 3 samples, and the 7 and 10 mVpp settings hold within 3 dB in every sample (signoff sim of los_levels with the o5 tap, schematic). The rows stand in signoff/pending (design failures, Lowest detector level over mismatch).
 
 The rectifier reads the mean magnitude of its input, so the DC-equivalent levels hold for data whose edges are short against a bit. The gain from the input to the rectifier stays within 3 dB up to 1.9 GHz at tt (los_ac bench), and 20 mVpp PRBS7 at 2.5 Gb/s reaches the rectifier with a mean magnitude of 0.87 of its DC equivalent at ff_cold, the corner with the highest deassert levels. With a run of 72 equal digits in the pattern it deasserts the 3, 5, 7 and 10 mVpp settings after 8.0, 9.9, 12.8 and 20.8 ns at tt and keeps the comparator high through the run (los_run bench). The 10 mVpp setting does the same at the other four corners, within 27 ns. A sine spends more of its period near zero, so it reads low. A stepped 100 MHz sine at the 5 mVpp setting deasserts at 13.4 mVpp and asserts at 6.0 mVpp at tt (``make los_sine``, run once), against 7.7 mVpp and 5.1 mVpp from the DC sweep. Its mean magnitude is 2/pi of its peak, 3.9 dB, and the 1 dB steps of the sine add the rest.
 
 Squelch lifts the common source of the output pair to vdd through a 16 um pmos, so the pair is off whatever o7 does, and six tail units hold outn low, about 54 mV to 75 mV of static differential level. Cross-coupled 2.9 um cap_cmim capacitors cancel the pair's gate-drain overlap, which would otherwise carry o7 into the muted output (59 mVpp at ss_hot). With 0.9 of each assert level and the top of the hysteresis band (20 mVpp) at the input, the muted output moves by at most 5.1 mVpp (ss_hot) and 0.31 mVpp (ff_cold).
 
-In power-down the bias tree pulls vg, vbn, vgf and vbf to vss, opens its divider and its amplifier's bias, and the host gates iref, which leaves the pin at 0 V through the rppd of the level shift. The sense switches of both offset loops open, so their filters keep the offsets they held. The current from vdd and the iref pin is 4.0 uA at tt (5.2 uA at ff_cold), and the level shifters draw under 1 nA from dvdd; the logic's dvdd leakage is not reported by the flow. From pd falling, the first 100 error-free bits of 20 mVpp PRBS7 start after 39 ns at tt and 51 ns at ss_hot (pd_wake bench). On a dark input the comparator stays low from 480 ns to 1 us after pd falls at every corner, but not in 3 of 20 mismatch samples at ss_cold_rlow (pending, with the 3 mVpp setting).
+In power-down the bias tree pulls vg, vbn, vgf and vbf to vss, opens its divider and its amplifier's bias, and the host gates iref, which leaves the pin at 0 V through the rppd of the level shift. The sense switches of both offset loops open, so their filters keep the offsets they held. The current from vdd and the iref pin is 4.0 uA at tt (5.2 uA at ff_cold), and the level shifters draw under 1 nA from dvdd; the logic's dvdd leakage is not reported by the flow. From pd falling, the first 100 error-free bits of 20 mVpp PRBS7 start after 39 ns at tt and 51 ns at ss_hot (pd_wake bench). On a dark input the comparator stays low from 480 ns to 1 us after pd falls at every corner, but not in 4 of 20 mismatch samples at ss_cold_rlow (pending, with the 3 mVpp setting).
 
 Logic
 ~~~~~
@@ -302,3 +302,4 @@ What was not checked
 - Coupling between neighbouring lanes is not part of this IP yet.
 - The detector, the level shifters, the sense switches and the squelch devices are schematic with estimated loads, and the logic's analog side runs through zero-delay bridges. The lane bench runs at tt in CI, and at the other corners only through ``make lane_corners``.
 - The detector's noise at the threshold, its levels over the crossings, and the logic's leakage from dvdd were not simulated.
+- The model's PRBS15 eyes (doc/prbs15_eyes.rst and prbs15_eye.png) are from the model of the amplifier before the detector moved to o5. ``make prbs15`` with the o5 tap stopped because the model's fastest node time constant (23 ps) now asks for a step under the fixed 12.5 ps, and the eyes were not redrawn. The AC plots and the PRBS7 eye at tt are from runs with the o5 tap (``make model`` and ``make eye``).

@@ -380,12 +380,12 @@ One reviewer read the plan's sections on margin and on the loss-of-signal detect
      - The gain to o4 at 100 MHz is only 4.0 to 5.3, so the lowest level gives about 6 mV at the tap, while the offsets left at o4 reach 8.8 mV and a 1/25 replica of the stages before the tap has 12 mV of offset sigma. los would never assert in some samples.
      - serious
      - The detector amplifies o4 and cancels its own offset with a loop of its own, and its threshold is a current across resistors on a replica rectifier, with no replica of the cascade. The 3 mVpp setting still misses over mismatch (three recorded attempts in the design failures), so the fix is only partly met.
-     - los_dark and los_assert_level at every corner (met, 1.29 dB worst); los_dark_mismatch and los_assert_level_mismatch, 20 samples at ss_cold_rlow: not met at 3 mVpp (2 of 20 samples read signal with no input), pending
+     - los_dark and los_assert_level at every corner (met, 1.29 dB worst); los_dark_mismatch and los_assert_level_mismatch, 20 samples at ss_cold_rlow: not met at 3 mVpp (3 of 20 samples read signal with no input) and at 5 mVpp in 3 samples, pending
    * - 47
      - In power-down the offset loop's filter discharges, and on wake-up the stored offset reads at the tap as signal for up to about 1 us, so los falls on a dark input.
      - serious
      - The sense paths of both offset loops open in power-down, so both filters keep their charge, and the logic holds los and squelch for 48 refclk cycles after pd falls.
-     - pd_wake at tt and ss_hot (39 ns and 51 ns to 100 error-free bits); power_down_dark at every corner (met); power_down_dark_mismatch, 20 samples at ss_cold_rlow: 3 samples read signal, pending with case 46
+     - pd_wake at tt and ss_hot (39 ns and 51 ns to 100 error-free bits); power_down_dark at every corner (met); power_down_dark_mismatch, 20 samples at ss_cold_rlow: 4 samples read signal, pending with case 46
    * - 48
      - The 10 uA power-down current cannot be met as counted: iref keeps flowing or drives an open node, and the logic's clock draws up to 83 uA from dvdd.
      - serious

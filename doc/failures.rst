@@ -142,7 +142,7 @@ The assert level of the 3 mVpp setting misses its 3 dB window in mismatch sample
 #. The same devices at 16 um by 2 um (four times the area): 1.4 mVpp to 3.4 mVpp with the trips of both input signs averaged, still 2 of 20 samples with no clean dark reading.
 #. At 32 um by 4 um: 0.77 mVpp to 3.1 mVpp, 1 of 20 samples without a clean dark reading, so the pair areas no longer set the spread.
 
-The design keeps the first cut's sizes, because the larger rectifier devices load the amplifier's output and slow its response to data (below). A gain ahead of the rectifier that rises at the low settings, so that the lowest threshold sits in the rectifier's linear, peak-following range, is the fix not yet built, and the rows stand in the pending list with these figures. The same samples fail power_down_dark_mismatch (3 of 20 read a dark input as signal after pd falls).
+The design keeps the first cut's sizes, because the larger rectifier devices load the amplifier's output and slow its response to data (below). A gain ahead of the rectifier that rises at the low settings, so that the lowest threshold sits in the rectifier's linear, peak-following range, is the fix not yet built, and the rows stand in the pending list with these figures. The same samples fail power_down_dark_mismatch (3 of 20 read a dark input as signal after pd falls). With the o5 tap (Detector response to data) the same run gives 1.0 mVpp to 3.8 mVpp at the 3 mVpp setting with 3 of 20 samples reading signal with no input, the 5 mVpp setting 3.3 dB to 7.7 dB low in 3 samples, and 4 of 20 samples reading a dark input as signal after pd falls.
 
 Detector response to data
 -------------------------
@@ -235,5 +235,7 @@ After the KLU option was removed, runs at the cold corners still had no operatin
 - More stepping (gminsteps=100, or srcsteps=100, on the first two) and a transient operating point with the supplies ramped in 100 ns steps (optran, on all four) recovered none of them.
 - A first Newton try of 1000 iterations before the stepping recovered all four, but a typical operating point then took 2.4 times as long, because that try never converges.
 - A first try of 300 iterations, with 300 a step and 500 a DC sweep point (benches/source.inc), recovers all four (33.42 dB, -0.173 mV) at about 2 s more an operating point (7.5 s against 5.4 s for the offset bench at tt). The model bench's twenty AC runs keep gmin stepping straight away.
+
+None of the 242 ac and offset runs of a partial sign-off run made after this change (the o5 tap merged) lost its operating point, so the window and offset rows left the pending list; the whole rows run in CI.
 
 The swing bench still failed with the larger limits, because the detector's own offset loop was closed in its DC sweep, and its integrator chased the limited DC that the open main loop leaves at o4. The bench now holds that loop as it holds the main one, which is what a run of equal bits does, and the failing point gives 507 mV (runs of the saved decks of that CI run with only these changes, schematic of the detector).
