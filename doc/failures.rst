@@ -236,6 +236,6 @@ After the KLU option was removed, runs at the cold corners still had no operatin
 - A first Newton try of 1000 iterations before the stepping recovered all four, but a typical operating point then took 2.4 times as long, because that try never converges.
 - A first try of 300 iterations, with 300 a step and 500 a DC sweep point (benches/source.inc), recovers all four (33.42 dB, -0.173 mV) at about 2 s more an operating point (7.5 s against 5.4 s for the offset bench at tt). The model bench's twenty AC runs keep gmin stepping straight away.
 
-None of the 242 ac and offset runs of a partial sign-off run made after this change (the o5 tap merged) lost its operating point, so the window and offset rows left the pending list; the whole rows run in CI.
+None of the 242 ac and offset runs of a partial sign-off run made after this change (the o5 tap merged) lost its operating point, so the window and offset rows left the pending list. The CI run of the merged design then found offset sample 47 at ss_cold without an operating point after gmin stepping, source stepping and the transient operating point, so offset_every_corner is back in the pending list. Each setting of the solver moves which few samples fail, and none was found that converges in every run; the cause in the circuit (the node named is the reference pin, iref) is not found yet.
 
 The swing bench still failed with the larger limits, because the detector's own offset loop was closed in its DC sweep, and its integrator chased the limited DC that the open main loop leaves at o4. The bench now holds that loop as it holds the main one, which is what a run of equal bits does, and the failing point gives 507 mV (runs of the saved decks of that CI run with only these changes, schematic of the detector).
