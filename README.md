@@ -71,7 +71,7 @@ Besides its area, each block configuration has one row that a bench measures: th
 
 ## Results
 
-Figures are from the sign-off run `signoff run signoff/fustap.toml` with the cascade and the offset loop extracted, which CI makes on every landing, and from the same benches on the schematic (`signoff sim signoff/fustap.toml BENCH --schematic`, run once for this table). The schematic column has no wire loads inside the drawn blocks, because their estimates left the top level when the blocks were drawn. Worst is over the five corners tt, ss_hot, ss_cold, ss_cold_rlow and ff_cold at the nominal input common mode. The offset is three sample standard deviations of 50 fixed-seed mismatch samples. signoff words every row of a models configuration as met or missed on the schematic, but that run's cells.spice holds the extracted cascade and offset loop (662 extracted MOS devices device instances), and its notes list only the bias tree and the output stage as simulated from their SPICE netlists.
+Figures are from the sign-off run `signoff run signoff/fustap.toml` with the cascade and the offset loop extracted, which CI makes on every landing, and from the same benches on the schematic (`signoff sim signoff/fustap.toml BENCH --schematic`, run once for this table). The schematic column has no wire loads inside the drawn blocks, because their estimates left the top level when the blocks were drawn. Worst is over the five corners tt, ss_hot, ss_cold, ss_cold_rlow and ff_cold at the nominal input common mode. The table is still that of the last complete sign-off run before the detector joined the top level. With the detector at o5, signoff sim gave 33.22 dB and 2.010 GHz at tt, 1.901 GHz at ss_cold, 569 mV of eye height and 9.72 mW at tt, and 3.79 nV/rtHz at ss_hot; doc/results.rst was not regenerated. The offset is three sample standard deviations of 50 fixed-seed mismatch samples. signoff words every row of a models configuration as met or missed on the schematic, but that run's cells.spice holds the extracted cascade and offset loop (662 extracted MOS devices device instances), and its notes list only the bias tree and the output stage as simulated from their SPICE netlists.
 
 | Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst | Where |
 |---|---|---|---|---|---|
