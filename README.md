@@ -93,7 +93,7 @@ Figures are from the sign-off run `signoff run signoff/fustap.toml` with the cas
 | Lower cutoff (stretch) | at most 1 MHz | 0.15 MHz | 0.15 MHz | 0.20 MHz | ff_cold |
 | Model bandwidth error (model against the transistor AC) | at most 10 % | not run | 3.37 % | 3.65 % | ff_cold |
 
-Gain, bandwidth, input capacitance, noise and eye height are also run with the input common mode at both ends of its window (vdd - 0.30 V and vdd - 0.20 V), where the worst figures on the extracted core are 31.96 dB (ff_cold), 1.909 GHz (ss_cold), 3.87 nV/rtHz (ss_hot) and 507 mV (ss_cold_rlow), each with the common mode 50 mV low, and 89.6 fF (ff_cold) with it 50 mV high. The locked mismatch rows hold in every one of 20 samples at every corner: the least gain is 31.58 dB (ff_cold, sample 15) and the least bandwidth 1.863 GHz (ss_cold, sample 10), and 31.46 dB and 1.859 GHz with the common mode 50 mV low. With the reference current at 0.95 and 1.05 of its law across the input window, the gain is at least 30.63 dB (ff_cold) and the bandwidth at least 1.849 GHz (ss_cold), so every binding row holds within 5 % of the law. The offset at every corner (50 samples each) reaches -1.23 mV to 1.27 mV (3 sigma). Five mismatch samples at ss_hot and ss_cold_rlow give an eye height of at least 503 mV and jitter of at most 0.065 UI. With every route load between blocks doubled, the bandwidth is at least 1.840 GHz at ss_cold (stretch row). Supply ripple reaches the input at up to 4.7 uV per mV in five mismatch samples at tt and ss_hot (stretch row).
+Gain, bandwidth, input capacitance, noise and eye height are also run with the input common mode at both ends of its window (vdd - 0.30 V and vdd - 0.20 V), where the worst figures on the extracted core are 31.96 dB (ff_cold), 1.909 GHz (ss_cold), 3.87 nV/rtHz (ss_hot) and 507 mV (ss_cold_rlow), each with the common mode 50 mV low, and 89.6 fF (ff_cold) with it 50 mV high. The locked mismatch rows hold in every one of 20 samples at every corner: the least gain is 31.58 dB (ff_cold, sample 15) and the least bandwidth 1.863 GHz (ss_cold, sample 10), and 31.46 dB and 1.859 GHz with the common mode 50 mV low. With the reference current at 0.95 and 1.05 of its law across the input window, the gain is at least 30.63 dB (ff_cold) and the bandwidth at least 1.849 GHz (ss_cold), so every binding row holds within 5 % of the law at nominal matching. The offset at every corner (50 samples each) reaches -1.23 mV to 1.27 mV (3 sigma). Five mismatch samples at ss_hot and ss_cold_rlow give an eye height of at least 503 mV and jitter of at most 0.065 UI. With every route load between blocks doubled, the bandwidth is at least 1.840 GHz at ss_cold (stretch row). Supply ripple reaches the input at up to 4.7 uV per mV in five mismatch samples at tt and ss_hot (stretch row).
 
 signoff/schematic.toml runs the short benches on the schematic at every crossing of the operating range (ss, tt, ff, sf and fs against both rsil and both cap_cmim corners, 1.08 V and 1.32 V, 0 C and 100 C, the input window for the tails) and gates CI. Every tail stays at 0.90 to 1.09 of its finger ratio and at least 8.7 mV above its saturation voltage (6.8 mV in 20 samples at ss_cold_rlow with the common mode 50 mV low), the power stays between 6.9 mW and 12.2 mW (ff, rsil bcs, 100 C, 1.32 V) without the detector, and reaches 13.08 mW there with the detector at o5, over the 13 mW of power_range (pending), the settled output swing between 498 mV to 715 mV, and the bias tree's loops keep 70 degrees of phase margin. The bias reaches the same point after 100 ns and 10 us supply ramps and sweeps from both sides (within 5 uV). After a 100 ns ramp from 0 V the first 100 error-free bits of PRBS7 begin 6.7 ns (ss_hot) to 42 ns (ff_cold) before the supply reaches 90 % (signoff sim of the wake bench with the detector on the top level). These figures are from the sign-off run of the previous design, except where the CI run of this one is named.
 
@@ -101,7 +101,7 @@ signoff/schematic.toml runs the short benches on the schematic at every crossing
 
 The model bench fits the behavioural model to block runs of the same netlists at each corner (doc/datasheet.rst, Behavioural model). Against the transistors of the same run its bandwidth is within 3.7 % at every corner (model_agreement, worst at ff_cold), its gain within 0.013 dB, its noise within 1.6 % and its lower cutoff within 0.8 %. Over five mismatch samples at tt its residual offset spans -0.54 mV to 0.86 mV (3 sigma).
 
-The detector's rows hold at the five corners on the same run: the assert levels within 1.29 dB of their settings (1.40 dB with iref 5 % off its law), 3.0 dB to 5.0 dB of hysteresis, loss read at every setting with no input, the comparator high through 72 equal digits of a 20 mVpp PRBS7, at most 5.1 mVpp at the muted output, 3.9 uA in power-down at tt, 39 ns (tt) and 51 ns (ss_hot) from pd falling to error-free data, and the model's assert levels within 7.9 % of the transistors'. The logic's testbenches count no failure on the RTL and the routed netlist, and the routed logic has 1.58 ns of setup and 0.09 ns of hold slack with a 5 % derate. Three things are not met, and their rows stand in signoff/pending: the 3 mVpp setting over 20 mismatch samples at ss_cold_rlow (its level spreads over more than 3 dB, and 2 samples read signal with no input), the same samples after a power-down, and the response of the 7 and 10 mVpp settings to 2.5 Gb/s data, which their DC-equivalent levels overstate (doc/datasheet.rst, Loss-of-signal detector, squelch and power-down).
+The detector's rows hold at the five corners on the same run: the assert levels within 1.29 dB of their settings (1.40 dB with iref 5 % off its law), 3.0 dB to 5.0 dB of hysteresis, loss read at every setting with no input, the comparator high through 72 equal digits of a 20 mVpp PRBS7, 5.1 mVpp at the muted output at ss_hot (16.2 mVpp at ss_cold in the lane run), 3.9 uA in power-down at tt, 39 ns (tt) and 51 ns (ss_hot) from pd falling to error-free data at the analog top level with squelch_on low (through the logic the output stays muted for the 48-cycle hold after pd falls), and the model's assert levels within 7.9 % of the transistors'. The logic's testbenches count no failure on the RTL and the routed netlist, and the routed logic has 1.58 ns of setup and 0.09 ns of hold slack with a 5 % derate. Three things are not met, and their rows stand in signoff/pending: the 3 mVpp setting over 20 mismatch samples at ss_cold_rlow (its level spreads over more than 3 dB, and 2 samples read signal with no input), the same samples after a power-down, and the response of the 7 and 10 mVpp settings to 2.5 Gb/s data, which their DC-equivalent levels overstate (doc/datasheet.rst, Loss-of-signal detector, squelch and power-down).
 
 doc/failures.rst records how the mismatch and reference-tolerance margins were won and what was tried and not kept.
 
