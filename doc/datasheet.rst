@@ -197,7 +197,7 @@ Over 20 mismatch samples at ss_cold_rlow the 3 mVpp setting misses. Its assert l
 
 The rectifier reads the mean magnitude of its input, so the DC-equivalent levels hold for data whose edges are short against a bit. The gain from the input to the rectifier stays within 3 dB up to 1.9 GHz at tt (los_ac bench), and 20 mVpp PRBS7 at 2.5 Gb/s reaches the rectifier with a mean magnitude of 0.87 of its DC equivalent at ff_cold, the corner with the highest deassert levels. With a run of 72 equal digits in the pattern it deasserts the 3, 5, 7 and 10 mVpp settings after 8.0, 9.9, 12.8 and 20.8 ns at tt and keeps the comparator high through the run (los_run bench). The 10 mVpp setting does the same at the other four corners, within 27 ns. A sine spends more of its period near zero, so it reads low. A stepped 100 MHz sine at the 5 mVpp setting deasserts at 13.4 mVpp and asserts at 6.0 mVpp at tt (``make los_sine``, run once), against 7.7 mVpp and 5.1 mVpp from the DC sweep. Its mean magnitude is 2/pi of its peak, 3.9 dB, and the 1 dB steps of the sine add the rest.
 
-Squelch lifts the common source of the output pair to vdd through a 16 um pmos, so the pair is off whatever o7 does, and six tail units hold outn low, about 54 mV to 75 mV of static differential level. Cross-coupled 2.9 um cap_cmim capacitors cancel the pair's gate-drain overlap, which would otherwise carry o7 into the muted output (59 mVpp at ss_hot). With 0.9 of each assert level and the top of the hysteresis band (20 mVpp) at the input, the muted output moves by 5.1 mVpp at ss_hot and 0.31 mVpp at ff_cold (squelch bench, which runs at those two corners only), and by up to 16.2 mVpp at ss_cold in the whole-lane run at the five corners (Logic, below).
+Squelch lifts the common source of the output pair to vdd through a 16 um pmos, so the pair is off whatever o7 does, and six tail units hold outn low, about 54 mV to 75 mV of static differential level. Cross-coupled 2.9 um cap_cmim capacitors cancel the pair's gate-drain overlap, which would otherwise carry o7 into the muted output (59 mVpp at ss_hot). With 0.9 of each assert level and the top of the hysteresis band (20 mVpp) at the input, the muted output moves by 5.1 mVpp at ss_hot and 0.31 mVpp at ff_cold (squelch bench, which runs at those two corners only), and by up to 16.2 mVpp at ss_cold in the whole-lane run at the five corners on the extracted core (``make lane_corners``, Logic, below).
 
 In power-down the bias tree pulls vg, vbn, vgf and vbf to vss, opens its divider and its amplifier's bias, and the host gates iref, which leaves the pin at 0 V through the rppd of the level shift. The sense switches of both offset loops open, so their filters keep the offsets they held. The current from vdd and the iref pin is 4.0 uA at tt (5.2 uA at ff_cold), and the level shifters draw under 1 nA from dvdd; the logic's dvdd leakage is not reported by the flow. At the analog top level with squelch_on held low, the first 100 error-free bits of 20 mVpp PRBS7 start 39 ns after pd falls at tt and 51 ns at ss_hot (pd_wake bench). Through the logic the output stays muted longer: squelch_on stays high for the 48-cycle hold after pd falls (HOLD_PD, 480 ns at 100 MHz, after the wake synchroniser), whatever squelch is, so the output pins carry the static muted level, not data, for that time. On a dark input the comparator stays low from 480 ns to 1 us after pd falls at every corner, but not in 4 of 20 mismatch samples at ss_cold_rlow (pending, with the 3 mVpp setting).
 

@@ -101,7 +101,7 @@ signoff/schematic.toml runs the short benches on the schematic at every crossing
 
 The model bench fits the behavioural model to block runs of the same netlists at each corner (doc/datasheet.rst, Behavioural model). Against the transistors of the same run its bandwidth is within 3.7 % at every corner (model_agreement, worst at ff_cold), its gain within 0.013 dB, its noise within 1.6 % and its lower cutoff within 0.8 %. Over five mismatch samples at tt its residual offset spans -0.54 mV to 0.86 mV (3 sigma).
 
-The detector's rows hold at the five corners on the same run: the assert levels within 1.29 dB of their settings (1.40 dB with iref 5 % off its law), 3.0 dB to 5.0 dB of hysteresis, loss read at every setting with no input, the comparator high through 72 equal digits of a 20 mVpp PRBS7, 5.1 mVpp at the muted output at ss_hot (16.2 mVpp at ss_cold in the lane run), 3.9 uA in power-down at tt, 39 ns (tt) and 51 ns (ss_hot) from pd falling to error-free data at the analog top level with squelch_on low (through the logic the output stays muted for the 48-cycle hold after pd falls), and the model's assert levels within 7.9 % of the transistors'. The logic's testbenches count no failure on the RTL and the routed netlist, and the routed logic has 1.58 ns of setup and 0.09 ns of hold slack with a 5 % derate. Three things are not met, and their rows stand in signoff/pending: the 3 mVpp setting over 20 mismatch samples at ss_cold_rlow (its level spreads over more than 3 dB, and 2 samples read signal with no input), the same samples after a power-down, and the response of the 7 and 10 mVpp settings to 2.5 Gb/s data, which their DC-equivalent levels overstate (doc/datasheet.rst, Loss-of-signal detector, squelch and power-down).
+The detector's rows hold at the five corners on the same run: the assert levels within 1.29 dB of their settings (1.40 dB with iref 5 % off its law), 3.0 dB to 5.0 dB of hysteresis, loss read at every setting with no input, the comparator high through 72 equal digits of a 20 mVpp PRBS7, 5.1 mVpp at the muted output at ss_hot (16.2 mVpp at ss_cold in `make lane_corners`, extracted core), 3.9 uA in power-down at tt, 39 ns (tt) and 51 ns (ss_hot) from pd falling to error-free data at the analog top level with squelch_on low (through the logic the output stays muted for the 48-cycle hold after pd falls), and the model's assert levels within 7.9 % of the transistors'. The logic's testbenches count no failure on the RTL and the routed netlist, and the routed logic has 1.58 ns of setup and 0.09 ns of hold slack with a 5 % derate. Three things are not met, and their rows stand in signoff/pending: the 3 mVpp setting over 20 mismatch samples at ss_cold_rlow (its level spreads over more than 3 dB, and 2 samples read signal with no input), the same samples after a power-down, and the response of the 7 and 10 mVpp settings to 2.5 Gb/s data, which their DC-equivalent levels overstate (doc/datasheet.rst, Loss-of-signal detector, squelch and power-down).
 
 doc/failures.rst records how the mismatch and reference-tolerance margins were won and what was tried and not kept.
 
