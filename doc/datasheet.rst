@@ -276,7 +276,7 @@ The cascade and the offset loop are drawn by Magic scripts on the kit's device g
      - stage 1 pair in common centroid with dummies, other pairs interdigitated, loads of a stage side by side, every tail in one row with dummies, the feedback pairs' tails on their own vbf line, neutralisation capacitors mirrored about each stage's axis
    * - offset_loop
      - 5,141 um2 (74.5 um by 69.0 um)
-     - rhigh strips of the two sides interleaved, Gm pair in common centroid with dummies, the floating cap_cmim between the two sides
+     - rhigh strips of the two sides interleaved, Gm pair in common centroid with dummies, substrate ties beside the dummies and under the tails, the floating cap_cmim between the two sides
    * - bias_tree, cml_output
      - not drawn
      - schematic with estimated wire loads

@@ -239,3 +239,8 @@ After the KLU option was removed, runs at the cold corners still had no operatin
 None of the 242 ac and offset runs of a partial sign-off run made after this change (the o5 tap merged) lost its operating point, so the window and offset rows left the pending list. The CI run of the merged design then found offset sample 47 at ss_cold without an operating point after gmin stepping, source stepping and the transient operating point, so offset_every_corner is back in the pending list. Each setting of the solver moves which few samples fail, and none was found that converges in every run; the cause in the circuit (the node named is the reference pin, iref) is not found yet.
 
 The swing bench still failed with the larger limits, because the detector's own offset loop was closed in its DC sweep, and its integrator chased the limited DC that the open main loop leaves at o4. The bench now holds that loop as it holds the main one, which is what a run of equal bits does, and the failing point gives 507 mV (runs of the saved decks of that CI run with only these changes, schematic of the detector).
+
+Substrate ties of the offset loop's Gm row
+------------------------------------------
+
+The drawn offset loop had one substrate tie, the strip under the tails, and the top edge of the Gm row's N+ active lay 20.1 um above it, beyond the 20 um that LU.b allows, at each of the row's six devices. A KLayout run of LU.b that measures each part of the N+ active found the six; the kit's deck in the sign-off run passed them, because it flags an N+ region only where no part of it comes within 20 um of a tie. A tie now stands beside each end dummy of the row, joined to the dummy's vss metal1, inside the block's former outline. ``signoff run signoff/offset_loop.toml`` passes DRC, LVS and the filter pole with them (area 5,141 um2 and 182 fF of extracted wiring, as before).

@@ -86,6 +86,14 @@ foreach {name dx} {dummy1 -9.87 dummy2 9.87} {
     via via1 $x 0.25
 }
 
+# substrate ties beside the dummies, joined to them on metal1: the gm row's top is 20.1 um above the bottom tap,
+# and LU.b asks for a tie within 20 um of every part of N+ active; from here the farthest part is 11 um away
+foreach x [list 0.2 [expr {$xc + 11.09}]] {
+    rect psd $x [expr {$ygm - 2.095}] [expr {$x + 0.5}] [expr {$ygm + 1.905}]
+    rect psc [expr {$x + 0.07}] [expr {$ygm - 2.025}] [expr {$x + 0.43}] [expr {$ygm + 1.835}]
+    rect m1 [expr {min($x, $xc + 10.7)}] [expr {$ygm - 2.65}] [expr {max($x + 0.5, $xc - 10.7)}] [expr {$ygm + 2.205}]
+}
+
 proc gates {name y} {
     foreach {half dx side} $::halves {
         if {$half ne $name} continue

@@ -61,7 +61,7 @@ Each drawn block is one Magic script in layout/ that calls the kit's device gene
 | Block | Area | Matching | Sign-off (signoff/BLOCK.toml) |
 |---|---|---|---|
 | cascade | 24,070 um2 (236.0 um by 102.0 um) | stage 1 pair in common centroid (ABBA by quarters) with dummies, other pairs interdigitated, loads of a stage side by side, every tail in one row with dummies, neutralisation capacitors mirrored about each stage's axis, drain lines on the far side of the gate row | SIGNOFF PASS: no DRC error, LVS match of 58 devices and 26 ports, 1019 fF of extracted wiring, common-centroid fault caught by LVS |
-| offset_loop | 5,141 um2 (74.5 um by 69.0 um) | rhigh strips of the two sides interleaved, Gm pair in common centroid with dummies, tails side by side, the floating cap_cmim between the two sides, fp and fn labelled | SIGNOFF PASS: no DRC error, LVS match, 182 fF of extracted wiring, filter pole 13.5 kHz to 27.4 kHz |
+| offset_loop | 5,141 um2 (74.5 um by 69.0 um) | rhigh strips of the two sides interleaved, Gm pair in common centroid with dummies, substrate ties beside the dummies and under the tails, tails side by side, the floating cap_cmim between the two sides, fp and fn labelled | SIGNOFF PASS: no DRC error, LVS match, 182 fF of extracted wiring, filter pole 13.5 kHz to 27.4 kHz |
 
 Besides its area, each block configuration has one row that a bench measures: the gain of the whole amplifier around the drawn cascade, and the pole of the drawn offset loop's sense filter (10 kHz to 40 kHz, the project's own bound around its 20 kHz). The extracted wiring is capacitance only.
 
