@@ -75,8 +75,10 @@ foreach {name dx side} $halves {
     via {m1 via1} $xgate [expr {$ygm + 2.125}]
 }
 
-# dummies at the row ends, every terminal on vss
-foreach {name dx} {dummy1 -9.87 dummy2 9.87} {
+# dummies at the row ends, every terminal on vss, each with a substrate tie on its outer side joined to it on
+# metal1: the gm row's top is 20.1 um above the bottom tap, and LU.b asks for a tie within 20 um of every part
+# of N+ active; with these the farthest part is 10.5 um away
+foreach {name dx side} {dummy1 -9.87 -1 dummy2 9.87 1} {
     set x [expr {$xc + $dx}]
     device sg13_lv_nmos $name [expr {$x - 0.83}] [expr {$ygm - 2.275}] w 4 l 0.3 nf 2 topc 1 botc 0 viagate 0 conn_gates 1
     rect m1 [expr {$x - 0.83}] [expr {$ygm + 1.7}] [expr {$x + 0.83}] [expr {$ygm + 2.205}]
@@ -84,14 +86,13 @@ foreach {name dx} {dummy1 -9.87 dummy2 9.87} {
     vwire m2 $x 0.1 [expr {$ygm - 2.35}]
     via via1 $x [expr {$ygm - 2.5}]
     via via1 $x 0.25
-}
-
-# substrate ties beside the dummies, joined to them on metal1: the gm row's top is 20.1 um above the bottom tap,
-# and LU.b asks for a tie within 20 um of every part of N+ active; from here the farthest part is 11 um away
-foreach x [list 0.2 [expr {$xc + 11.09}]] {
-    rect psd $x [expr {$ygm - 2.095}] [expr {$x + 0.5}] [expr {$ygm + 1.905}]
-    rect psc [expr {$x + 0.07}] [expr {$ygm - 2.025}] [expr {$x + 0.43}] [expr {$ygm + 1.835}]
-    rect m1 [expr {min($x, $xc + 10.7)}] [expr {$ygm - 2.65}] [expr {max($x + 0.5, $xc - 10.7)}] [expr {$ygm + 2.205}]
+    # tie 0.5 um wide and as tall as the dummy's active, 0.39 um past its outer edge
+    set xt [expr {$x + $side * 1.47}]
+    rect psd [expr {$xt - 0.25}] [expr {$ygm - 2.095}] [expr {$xt + 0.25}] [expr {$ygm + 1.905}]
+    rect psc [expr {$xt - 0.18}] [expr {$ygm - 2.025}] [expr {$xt + 0.18}] [expr {$ygm + 1.835}]
+    set near [expr {$x + $side * 0.83}]
+    set far [expr {$xt + $side * 0.25}]
+    rect m1 [expr {min($near, $far)}] [expr {$ygm - 2.65}] [expr {max($near, $far)}] [expr {$ygm + 2.205}]
 }
 
 proc gates {name y} {
